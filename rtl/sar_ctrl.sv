@@ -13,18 +13,20 @@ module sar_ctrl (
 );
 
   // group index within a side: 0..7 the M half (32 16 8 4 2 1 A B), 8..15 the L half
-  localparam int GROUP_A = 6;
   localparam int HALF = 8;
+  localparam logic [3:0] CYCLE_FIRST_MOVE = 4'd5;
+  localparam logic [3:0] CYCLE_LAST_DECISION = 4'd14;
+  localparam logic [3:0] CYCLE_RETURN = 4'd15;
 
   // driver levels as {UP, DN}
-  typedef enum logic [1:0] {
-    LEVEL_VCM  = 2'b00,
-    LEVEL_VSS  = 2'b01,
-    LEVEL_VREF = 2'b10
-  } level_t;
+  typedef logic [1:0] level_t;
+  localparam level_t LEVEL_VCM = 2'b00;
+  localparam level_t LEVEL_VSS = 2'b01;
+  localparam level_t LEVEL_VREF = 2'b10;
 
-  localparam logic [3:0] CYCLE_SAMPLE_END = 4'd5;
-  localparam logic [3:0] CYCLE_RETURN = 4'd15;
+  function automatic level_t track_level(input int group);
+    return group < HALF ? LEVEL_VSS : LEVEL_VREF;
+  endfunction
 
   // reset release synchroniser
   logic reset_meta, reset_sync_n;
@@ -33,24 +35,66 @@ module sar_ctrl (
     if (!RST_N) {reset_sync_n, reset_meta} <= 2'b00;
     else {reset_sync_n, reset_meta} <= {reset_meta, 1'b1};
 
-  // sequence
-  logic [3:0] cycle;
+  // state
+  logic [3:0] cycle, next_cycle;
   logic [9:0] decisions;
-  logic       first, branch_equal, converted;
-  level_t     level_p [16];
-  level_t     level_n [16];
-  logic       compare_window;
+  logic       first, branch_equal, converted, compare_window;
+  level_t [15:0] level_p, level_n, next_p, next_n;
 
-  function automatic level_t track_level(input int group);
-    return group < HALF ? LEVEL_VSS : LEVEL_VREF;
-  endfunction
+  assign next_cycle = cycle + 4'd1;
 
-  // one move of the lower side for the group that this bit cycle uses
-  task automatic step_lower_side(input int group, input logic raise, inout level_t levels[16]);
-    if (branch_equal) levels[group] = raise ? LEVEL_VREF : LEVEL_VSS;
-    else if (raise) levels[group] = LEVEL_VCM;
-    else levels[group + HALF] = LEVEL_VSS;
-  endtask
+  // driver moves at the edge that ends the current cycle
+  always_comb begin
+    logic          higher_p, raise;
+    level_t [15:0] lower;
+    int            group;
+
+    next_p = level_p;
+    next_n = level_n;
+    higher_p = cycle == CYCLE_FIRST_MOVE ? DECP : first;
+    raise = DECP == first;
+    lower = higher_p ? level_n : level_p;
+    group = int'(cycle) - 7;
+
+    case (cycle)
+      // the higher side drops its L half to VSS
+      4'd5:
+        for (int index = HALF; index < 16; index++)
+          if (DECP) next_p[index] = LEVEL_VSS;
+          else next_n[index] = LEVEL_VSS;
+
+      // the lower side moves its M half (bits equal) or L half to VCM
+      4'd6:
+        for (int index = 0; index < 16; index++)
+          if (raise == (index < HALF)) lower[index] = LEVEL_VCM;
+
+      // groups 32 to 1, then pair A, on the lower side
+      4'd7, 4'd8, 4'd9, 4'd10, 4'd11, 4'd12, 4'd13:
+        if (branch_equal) lower[group] = raise ? LEVEL_VREF : LEVEL_VSS;
+        else if (raise) lower[group] = LEVEL_VCM;
+        else lower[group + HALF] = LEVEL_VSS;
+
+      // first step of the return to track
+      4'd14:
+        for (int index = 0; index < 16; index++) begin
+          next_p[index] = LEVEL_VCM;
+          next_n[index] = LEVEL_VCM;
+        end
+
+      4'd15:
+        for (int index = 0; index < 16; index++) begin
+          next_p[index] = track_level(index);
+          next_n[index] = track_level(index);
+        end
+
+      default: ;
+    endcase
+
+    if (cycle >= 4'd6 && cycle <= 4'd13) begin
+      if (higher_p) next_n = lower;
+      else next_p = lower;
+    end
+  end
 
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) begin
@@ -63,9 +107,9 @@ module sar_ctrl (
       SAMPLE <= 1'b1;
       DOUT <= '0;
       DRDY <= 1'b0;
-      for (int group = 0; group < 16; group++) begin
-        level_p[group] <= track_level(group);
-        level_n[group] <= track_level(group);
+      for (int index = 0; index < 16; index++) begin
+        level_p[index] <= track_level(index);
+        level_n[index] <= track_level(index);
       end
     end else if (!reset_sync_n) begin
       cycle <= '0;
@@ -74,58 +118,25 @@ module sar_ctrl (
       SAMPLE <= 1'b1;
       DRDY <= 1'b0;
     end else begin
-      automatic level_t next_p[16] = level_p;
-      automatic level_t next_n[16] = level_n;
-      automatic logic decision = DECP;
-      automatic logic [3:0] next_cycle = cycle + 4'd1;
-
       cycle <= next_cycle;
-      SAMPLE <= next_cycle < CYCLE_SAMPLE_END;
-      compare_window <= next_cycle >= CYCLE_SAMPLE_END && next_cycle < CYCLE_RETURN;
+      SAMPLE <= next_cycle < CYCLE_FIRST_MOVE;
+      compare_window <= next_cycle >= CYCLE_FIRST_MOVE && next_cycle <= CYCLE_LAST_DECISION;
       DRDY <= next_cycle == 4'd0 && converted;
-
-      // decision of comparison cycle-5, registered here
-      if (cycle >= 4'd5 && cycle <= 4'd14) decisions[4'd14 - cycle] <= decision;
-
-      case (cycle)
-        4'd5: begin
-          // the higher side drops its L half
-          first <= decision;
-          for (int group = HALF; group < 16; group++)
-            if (decision) next_p[group] = LEVEL_VSS;
-            else next_n[group] = LEVEL_VSS;
-        end
-        4'd6: begin
-          // the lower side moves a whole half to VCM
-          branch_equal <= decision == first;
-          for (int group = 0; group < 16; group++)
-            if ((decision == first) == (group < HALF))
-              if (first) next_n[group] = LEVEL_VCM;
-              else next_p[group] = LEVEL_VCM;
-        end
-        4'd7, 4'd8, 4'd9, 4'd10, 4'd11, 4'd12, 4'd13: begin
-          // groups 32 to 1, then pair A
-          if (first) step_lower_side(int'(cycle) - 7, decision == first, next_n);
-          else step_lower_side(int'(cycle) - 7, decision == first, next_p);
-        end
-        4'd14: begin
-          for (int group = 0; group < 16; group++) begin
-            next_p[group] = LEVEL_VCM;
-            next_n[group] = LEVEL_VCM;
-          end
-          converted <= 1'b1;
-        end
-        4'd15: DOUT <= decisions;
-        default: ;
-      endcase
-
       level_p <= next_p;
       level_n <= next_n;
+
+      // comparison b is registered at the edge that ends cycle 4 + b
+      if (cycle >= CYCLE_FIRST_MOVE && cycle <= CYCLE_LAST_DECISION)
+        decisions[CYCLE_LAST_DECISION - cycle] <= DECP;
+      if (cycle == CYCLE_FIRST_MOVE) first <= DECP;
+      if (cycle == 4'd6) branch_equal <= DECP == first;
+      if (cycle == CYCLE_LAST_DECISION) converted <= 1'b1;
+      if (cycle == CYCLE_RETURN) DOUT <= decisions;
     end
   end
 
-  // The return to the track levels happens at the falling edge inside cycle 15, so that
-  // the whole return through VCM is drawn within the conversion that caused it.
+  // The bottom plates reach their track levels at the falling edge inside cycle 15, so
+  // that the whole return through VCM is drawn within the conversion that caused it.
   logic return_to_track;
 
   always_ff @(negedge CLK or negedge RST_N)
@@ -133,9 +144,9 @@ module sar_ctrl (
     else return_to_track <= cycle == CYCLE_RETURN;
 
   always_comb
-    for (int group = 0; group < 16; group++) begin
-      {UP[group], DN[group]} = return_to_track || SAMPLE ? track_level(group) : level_p[group];
-      {UP[group + 16], DN[group + 16]} = return_to_track || SAMPLE ? track_level(group) : level_n[group];
+    for (int index = 0; index < 16; index++) begin
+      {UP[index], DN[index]} = return_to_track ? track_level(index) : level_p[index];
+      {UP[index + 16], DN[index + 16]} = return_to_track ? track_level(index) : level_n[index];
     end
 
   // the comparator evaluates while the clock is low

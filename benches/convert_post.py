@@ -1,0 +1,242 @@
+#!/usr/bin/env python3
+"""Codes, linearity, gain, offset and reference draw of the convert bench, from its convert.dat."""
+import math
+import os
+import sys
+
+BITS = 10
+FULL_CODE = 1 << BITS
+HALF_CODE = FULL_CODE // 2
+CYCLES = 16
+SAMPLE_CYCLES = 5
+SETTLING_CONVERSIONS = 1
+CU_WINDOW = (40e-9, 110e-9)
+CU_SLOPE = 1.0 / 100e-9
+DECISION_LEAD = 2e-9
+ALPHA_LEAD = 3e-9
+
+
+class BenchError(Exception):
+    pass
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error}") from error
+    if len(lines) < 3:
+        raise BenchError(f"{path} holds no data")
+    names = lines[0]
+    columns = {name: [] for name in names}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise BenchError(f"{path} line {number}: {len(fields)} fields, {len(names)} expected")
+        for name, field in zip(names, fields):
+            try:
+                value = float(field)
+            except ValueError as error:
+                raise BenchError(f"{path} line {number}: {field!r} is not a number") from error
+            if not math.isfinite(value):
+                raise BenchError(f"{path} line {number}: {field!r} is not finite")
+            columns[name].append(value)
+    time = columns[names[0]]
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise BenchError(f"{path}: time does not increase")
+    return columns
+
+
+def column(table, name):
+    if name not in table:
+        raise BenchError(f"column {name} missing")
+    return table[name]
+
+
+def value_at(time, values, instant):
+    """Linear interpolation; an instant outside the record is an error."""
+    if instant < time[0] or instant > time[-1]:
+        raise BenchError(f"t = {instant:.4g} s lies outside the record")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= instant:
+            low = middle
+        else:
+            high = middle
+    span = time[high] - time[low]
+    share = (instant - time[low]) / span if span > 0 else 0.0
+    return values[low] + share * (values[high] - values[low])
+
+
+def falling_edges(time, values, threshold):
+    edges = []
+    for index in range(1, len(time)):
+        before, after = values[index - 1], values[index]
+        if before >= threshold > after:
+            share = (before - threshold) / (before - after)
+            edges.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return edges
+
+
+def positive_charge(time, current, start, stop):
+    """Integral of max(current, 0) over [start, stop], trapezoidal, crossings split exactly."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise BenchError(f"window {start:.4g} to {stop:.4g} s lies outside the record")
+    points = [(start, value_at(time, current, start))]
+    points += [(t, i) for t, i in zip(time, current) if start < t < stop]
+    points.append((stop, value_at(time, current, stop)))
+    total = 0.0
+    for (t0, i0), (t1, i1) in zip(points, points[1:]):
+        if i0 >= 0 and i1 >= 0:
+            total += 0.5 * (i0 + i1) * (t1 - t0)
+        elif i0 > 0 or i1 > 0:
+            high = max(i0, i1)
+            total += 0.5 * high * (t1 - t0) * high / (abs(i0) + abs(i1))
+    return total
+
+
+def fit_line(inputs, codes):
+    """Least-squares code = slope * input + intercept, and the largest residual by magnitude."""
+    count = len(inputs)
+    if count < 3 or count != len(codes):
+        raise BenchError("a line fit needs at least three input and code pairs")
+    mean_x = sum(inputs) / count
+    mean_y = sum(codes) / count
+    if max(inputs) - min(inputs) < 1e-9:
+        raise BenchError("the inputs are all equal")
+    sxx = sum((x - mean_x) ** 2 for x in inputs)
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(inputs, codes)) / sxx
+    intercept = mean_y - slope * mean_x
+    residuals = [y - (slope * x + intercept) for x, y in zip(inputs, codes)]
+    worst = max(residuals, key=abs)
+    return slope, intercept, worst
+
+
+def word(bits):
+    return sum(bit << (len(bits) - 1 - index) for index, bit in enumerate(bits))
+
+
+def analyse(table):
+    time = column(table, "time")
+    sample = column(table, "v(sample)")
+    decision = column(table, "v(decp_buf)")
+    vref = column(table, "v(vref_src)")
+    vcm = column(table, "v(vcm_src)")
+    logic_high = max(sample)
+    if logic_high < 0.5:
+        raise BenchError("SAMPLE never rises")
+    threshold = 0.5 * logic_high
+
+    # conversion frames from the falls of SAMPLE
+    falls = falling_edges(time, sample, threshold)
+    if len(falls) < SETTLING_CONVERSIONS + 3:
+        raise BenchError(f"{len(falls)} conversions found")
+    period = (falls[-1] - falls[0]) / (CYCLES * (len(falls) - 1))
+    for earlier, later in zip(falls, falls[1:]):
+        if abs(later - earlier - CYCLES * period) > 0.02 * period:
+            raise BenchError("conversions are not 16 cycles apart")
+    starts = [fall - SAMPLE_CYCLES * period for fall in falls]
+
+    # unit capacitor from its ramp
+    cu_current = [-value for value in column(table, "i(vcu)")]
+    points = [i for t, i in zip(time, cu_current) if CU_WINDOW[0] <= t <= CU_WINDOW[1]]
+    if len(points) < 3:
+        raise BenchError("no unit-capacitor ramp in the record")
+    cu = sum(points) / len(points) / CU_SLOPE
+    if cu <= 0:
+        raise BenchError(f"unit capacitance {cu:.3g} F is not positive")
+
+    vref_current = [-value for value in column(table, "i(vvref)")]
+    vcm_current = [-value for value in column(table, "i(vvcm)")]
+    dout = [column(table, f"v(dout{bit})") for bit in reversed(range(BITS))]
+    topp = column(table, "v(xcore.topp)")
+    topn = column(table, "v(xcore.topn)")
+
+    results = []
+    for index, start in enumerate(starts):
+        stop = start + CYCLES * period
+        read = stop + 0.5 * period
+        if read > time[-1]:
+            break
+        fall = falls[index]
+        level = value_at(time, vref, fall)
+        inp = value_at(time, column(table, "v(inp_src)"), fall)
+        inn = value_at(time, column(table, "v(inn_src)"), fall)
+        code = word([int(value_at(time, bit, read) > threshold) for bit in dout])
+        decisions = word([
+            int(value_at(time, decision, start + (SAMPLE_CYCLES + 1 + step) * period - DECISION_LEAD) > threshold)
+            for step in range(BITS)
+        ])
+
+        # alpha from the first move, the higher side's L half from VREF to VSS
+        before = start + (SAMPLE_CYCLES + 0.5) * period - ALPHA_LEAD
+        after = start + (SAMPLE_CYCLES + 1.5) * period - ALPHA_LEAD
+        step = (value_at(time, topp, after) - value_at(time, topn, after)) - (
+            value_at(time, topp, before) - value_at(time, topn, before))
+        alpha = 2 * abs(step) / level
+
+        results.append({
+            "input": (inp - inn) / level,
+            "code": code,
+            "decisions": decisions,
+            "alpha": alpha,
+            "vref_energy": positive_charge(time, vref_current, start, stop) * level / (cu * level**2),
+            "vcm_energy": positive_charge(time, vcm_current, start, stop) * value_at(time, vcm, fall)
+            / (cu * level**2),
+        })
+
+    measured = results[SETTLING_CONVERSIONS:]
+    if len(measured) < 3:
+        raise BenchError(f"{len(measured)} conversions measured")
+    slope, intercept, worst = fit_line([r["input"] for r in measured], [r["code"] for r in measured])
+    alpha = sum(r["alpha"] for r in measured) / len(measured)
+    return {
+        "cu": cu,
+        "period": period,
+        "conversions": measured,
+        "slope": slope,
+        "intercept": intercept,
+        "worst_residual": worst,
+        "alpha": alpha,
+        "gain_error_pct": 100 * (slope * alpha / HALF_CODE - 1),
+        "offset_lsb": intercept - (HALF_CODE - 0.5),
+        "dout_errors": sum(r["code"] != r["decisions"] for r in measured),
+    }
+
+
+def report(summary):
+    lines = []
+    for number, result in enumerate(summary["conversions"], start=1):
+        lines.append(f"input_{number} = {result['input']:.5f}")
+        lines.append(f"code_{number} = {result['code']}")
+        lines.append(f"vref_energy_{number} = {result['vref_energy']:.3f}")
+        lines.append(f"vcm_energy_{number} = {result['vcm_energy']:.3f}")
+    energies = [r["vref_energy"] for r in summary["conversions"]]
+    lines += [
+        f"cu_ff = {summary['cu'] * 1e15:.4f}",
+        f"alpha = {summary['alpha']:.4f}",
+        f"gain_codes = {summary['slope']:.2f}",
+        f"gain_error_pct = {summary['gain_error_pct']:.3f}",
+        f"offset_lsb = {summary['offset_lsb']:.3f}",
+        f"dout_errors = {summary['dout_errors']}",
+        f"vref_energy_mean = {sum(energies) / len(energies):.3f}",
+        f"error_lsb = {abs(summary['worst_residual']):.3f}",
+    ]
+    return lines
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        summary = analyse(read_table(os.path.join(folder, "convert.dat")))
+    except BenchError as error:
+        print(f"convert_post: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(report(summary)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
