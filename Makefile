@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNERS := tt ss ff
 
-.PHONY: all cells gmid logic test signoff clean
+.PHONY: all cells gmid logic test convert clean
 
 all: cells gmid logic
 
@@ -23,6 +23,12 @@ logic: build/cosim/sar_ctrl.vvp
 build/cosim/sar_ctrl.vvp: rtl/sar_ctrl.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
+
+test:
+	$(PYTHON) -m unittest discover -s tests -t . -v
+
+convert: all
+	signoff sim signoff/falsar.toml convert --corner tt --at fast=1
 
 clean:
 	rm -rf build

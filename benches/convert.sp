@@ -1,22 +1,11 @@
 FALSAR convert: eight DC inputs through the whole converter
 
-.param period = {625n - 562.5n*fast}
-.param start = {3.5*period}
-.param frame = {16*period}
+.include falsar_harness.spice
+
+* the series-pair middle nodes of the array have no DC path of their own
+.option rshunt=1e12
+
 .param halfspan = {0.5*vref}
-
-* supplies and references
-vvdd vdd 0 {vdd}
-vvref vref_src 0 {vref}
-rvref vref_src vref 50
-vvcm vcm_src 0 {vcm}
-rvcm vcm_src vcm 50
-vfast fast 0 {fast*vdd}
-
-* clock and reset
-vclk clk_src 0 pulse(0 {vdd} {0.5*period} 1n 1n {0.5*period-1n} {period})
-rclk clk_src clk 50
-vrst rst_n 0 pwl(0 0 {2*period} 0 {2*period+1n} {vdd})
 
 * inputs: a settling conversion, then -0.90 -0.60 -0.25 -0.004 +0.004 +0.30 +0.65 +0.90 of VREF,
 * each stepped 2 ns into the cycle 0 of its conversion so that it settles while sampled
@@ -38,8 +27,6 @@ vinn inn_src 0 pwl(0 {vcm+0.90*halfspan}
 + {start+8*frame+2n} {vcm-0.65*halfspan} {start+8*frame+3n} {vcm-0.90*halfspan})
 rinp inp_src vip 500
 rinn inn_src vin 500
-
-.include falsar_harness.spice
 
 * unit capacitor on a 10 V/us ramp, for Cu at this corner
 vcu cu_src 0 pwl(0 0 20n 0 120n 1)

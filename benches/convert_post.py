@@ -80,8 +80,8 @@ def falling_edges(time, values, threshold):
     return edges
 
 
-def positive_charge(time, current, start, stop):
-    """Integral of max(current, 0) over [start, stop], trapezoidal, crossings split exactly."""
+def charge(time, current, start, stop, positive_only=False):
+    """Integral of current, or of max(current, 0), over [start, stop]; crossings are split exactly."""
     if start < time[0] or stop > time[-1] or stop <= start:
         raise BenchError(f"window {start:.4g} to {stop:.4g} s lies outside the record")
     points = [(start, value_at(time, current, start))]
@@ -89,12 +89,27 @@ def positive_charge(time, current, start, stop):
     points.append((stop, value_at(time, current, stop)))
     total = 0.0
     for (t0, i0), (t1, i1) in zip(points, points[1:]):
-        if i0 >= 0 and i1 >= 0:
+        if not positive_only or (i0 >= 0 and i1 >= 0):
             total += 0.5 * (i0 + i1) * (t1 - t0)
         elif i0 > 0 or i1 > 0:
             high = max(i0, i1)
             total += 0.5 * high * (t1 - t0) * high / (abs(i0) + abs(i1))
     return total
+
+
+def conversion_starts(time, sample):
+    """Start of cycle 0 of each conversion, from the falls of SAMPLE, and the clock period."""
+    logic_high = max(sample)
+    if logic_high < 0.5:
+        raise BenchError("SAMPLE never rises")
+    falls = falling_edges(time, sample, 0.5 * logic_high)
+    if len(falls) < 2:
+        raise BenchError(f"{len(falls)} conversions found")
+    period = (falls[-1] - falls[0]) / (CYCLES * (len(falls) - 1))
+    for earlier, later in zip(falls, falls[1:]):
+        if abs(later - earlier - CYCLES * period) > 0.02 * period:
+            raise BenchError("conversions are not 16 cycles apart")
+    return [fall - SAMPLE_CYCLES * period for fall in falls], period
 
 
 def fit_line(inputs, codes):
@@ -124,20 +139,10 @@ def analyse(table):
     decision = column(table, "v(decp_buf)")
     vref = column(table, "v(vref_src)")
     vcm = column(table, "v(vcm_src)")
-    logic_high = max(sample)
-    if logic_high < 0.5:
-        raise BenchError("SAMPLE never rises")
-    threshold = 0.5 * logic_high
-
-    # conversion frames from the falls of SAMPLE
-    falls = falling_edges(time, sample, threshold)
-    if len(falls) < SETTLING_CONVERSIONS + 3:
-        raise BenchError(f"{len(falls)} conversions found")
-    period = (falls[-1] - falls[0]) / (CYCLES * (len(falls) - 1))
-    for earlier, later in zip(falls, falls[1:]):
-        if abs(later - earlier - CYCLES * period) > 0.02 * period:
-            raise BenchError("conversions are not 16 cycles apart")
-    starts = [fall - SAMPLE_CYCLES * period for fall in falls]
+    threshold = 0.5 * max(sample)
+    starts, period = conversion_starts(time, sample)
+    if len(starts) < SETTLING_CONVERSIONS + 3:
+        raise BenchError(f"{len(starts)} conversions found")
 
     # unit capacitor from its ramp
     cu_current = [-value for value in column(table, "i(vcu)")]
@@ -160,7 +165,7 @@ def analyse(table):
         read = stop + 0.5 * period
         if read > time[-1]:
             break
-        fall = falls[index]
+        fall = start + SAMPLE_CYCLES * period
         level = value_at(time, vref, fall)
         inp = value_at(time, column(table, "v(inp_src)"), fall)
         inn = value_at(time, column(table, "v(inn_src)"), fall)
@@ -182,8 +187,8 @@ def analyse(table):
             "code": code,
             "decisions": decisions,
             "alpha": alpha,
-            "vref_energy": positive_charge(time, vref_current, start, stop) * level / (cu * level**2),
-            "vcm_energy": positive_charge(time, vcm_current, start, stop) * value_at(time, vcm, fall)
+            "vref_energy": charge(time, vref_current, start, stop, positive_only=True) * level / (cu * level**2),
+            "vcm_energy": charge(time, vcm_current, start, stop, positive_only=True) * value_at(time, vcm, fall)
             / (cu * level**2),
         })
 

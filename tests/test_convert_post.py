@@ -122,13 +122,14 @@ class ChargeTest(unittest.TestCase):
         current = [1e-3 * (1 - abs(t / 10e-9 - 1)) if t <= 20e-9 else 0.0 for t in time]
         current = [i - (2e-3 * (1 - abs((t - 50e-9) / 10e-9 - 1)) if 50e-9 <= t <= 70e-9 else 0.0)
                    for t, i in zip(time, current)]
-        self.assertAlmostEqual(post.positive_charge(time, current, 0, 100e-9), 10e-12, delta=1e-16)
+        self.assertAlmostEqual(post.charge(time, current, 0, 100e-9, positive_only=True), 10e-12, delta=1e-16)
         flipped = [-i for i in current]
-        self.assertAlmostEqual(post.positive_charge(time, flipped, 0, 100e-9), 20e-12, delta=1e-16)
+        self.assertAlmostEqual(post.charge(time, flipped, 0, 100e-9, positive_only=True), 20e-12, delta=1e-16)
+        self.assertAlmostEqual(post.charge(time, current, 0, 100e-9), -10e-12, delta=1e-16)
 
     def test_window_outside_record_fails(self):
         with self.assertRaises(post.BenchError):
-            post.positive_charge([0, 1e-9], [0, 0], 0, 2e-9)
+            post.charge([0, 1e-9], [0, 0], 0, 2e-9)
 
 
 class AnalyseTest(unittest.TestCase):

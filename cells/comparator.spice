@@ -1,0 +1,39 @@
+.subckt comparator INP INN CLKC FAST OUTP OUTN VDD VSS
+
+* clock and range decode
+XCLKINV CLKB CLKC VDD VSS sg13g2_inv_2
+XWIDEGATE WIDEB CLKC FAST VDD VSS sg13g2_nand2_1
+
+* tail legs
+XMTN TAIL CLKB VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMTW TAIL WIDEB VDD VDD sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* input pair
+XM1 XP INP TAIL VDD sg13_lv_pmos w=10u l=0.2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XM2 XN INN TAIL VDD sg13_lv_pmos w=10u l=0.2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* integration capacitors
+XCXP XP VSS cap_cmim w=3u l=3u
+XCXN XN VSS cap_cmim w=3u l=3u
+
+* latch
+XM3 DP DN XP VDD sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM4 DN DP XN VDD sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM5 DP DN VSS VSS sg13_lv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM6 DN DP VSS VSS sg13_lv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* reset
+XMRXP XP CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMRXN XN CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMRDP DP CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMRDN DN CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* output latch
+* the inverters give both latch nodes the same load in every state, so the held
+* decision neither kicks back into them nor biases the next one
+XINVP DPB DP VDD VSS sg13g2_inv_1
+XINVN DNB DN VDD VSS sg13g2_inv_1
+XNANDP OUTP DNB OUTN VDD VSS sg13g2_nand2_1
+XNANDN OUTN DPB OUTP VDD VSS sg13g2_nand2_1
+
+.ends
