@@ -108,6 +108,9 @@ xcore vip vin sample clkc fast
 xload_p decp_load decp vdd vss sg13g2_buf_1
 xload_n decn_load decn vdd vss sg13g2_buf_1
 
+* the comparator's output latch is balanced at the operating point; start it in one state
+.nodeset v(decp)=0 v(decn)=1
+
 * known charge on each top plate in turn, P then N
 * the source reaches the flattened top-plate node by name
 iinject_p 0 xcore.topp pulse(0 {current} 92n 1n 1n 9n 1)

@@ -100,6 +100,8 @@ foreach cm 0.0 0.3 0.55
   ac dec 20 1k 100g
   let gain = mag(v(xnoise.xp) - v(xnoise.xn)) / mag(v(noisep))
   set acplot = $curplot
+  * the save lists above hold no noise vector; clear them so that .noise keeps its own
+  delete all
   noise v(xnoise.xp, xnoise.xn) vnoisep dec 20 1k 100g
   setplot previous
   let density = onoise_spectrum / {$acplot}.gain

@@ -23,7 +23,9 @@ that is not built yet and stand in ``signoff/pending``.
      - high
      - Energy is counted over all 16 cycles, cycle 15 included, and the return goes through
        VCM. The reference_energy row is expected to miss and is listed with that analysis.
-     - convert bench prints VREF energy per conversion over 16 cycles; model rows *pending*
+     - convert bench prints VREF energy per conversion over 16 cycles: 78 to 111 C·VREF², mean
+       94, at tt in either range (signoff run of 2026-12-24), more than this estimate, and not
+       yet broken down by cycle; model rows *pending*
    * - R2
      - With 1% unit sigma on both sides drawn independently, codes 511 and 512 carry the ratio
        errors of both sides' halves, 0.31 LSB rms against the 0.3 LSB limit. The published
@@ -51,14 +53,15 @@ that is not built yet and stand in ``signoff/pending``.
        A driver sized for 31 ns leaves 0.32 LSB of the cycle-2 step.
      - medium
      - driver3 and the comparator are budgeted for 26 ns at ss_cold.
-     - driver3_settle row (ss_cold); duty crossings *pending*
+     - driver3_settle row (ss_cold), 0.00005 LSB (run ``build/runs/drv_settle_ssc``);
+       duty crossings *pending*
    * - R6
      - The break-before-make gap is a difference of gate delays and is shortest at ff, 1.32 V,
        -40 C, a corner the plan did not have. Each 10 ps of overlap at 1 mA costs about
        1.7 C·VREF.
      - medium
      - ff_cold is a locked corner and the no-overlap budget is set there.
-     - driver3_gap row (ff_cold)
+     - driver3_gap row (ff_cold), 0.067 ns (run ``build/runs/drv_overlap_ffc``)
    * - R7
      - About 92 flip-flops at 16 MHz draw about 54 uW of clock power against a 40 uW logic
        budget.
@@ -70,8 +73,11 @@ that is not built yet and stand in ``signoff/pending``.
        fault at every corner add up to about 180 CPU-minutes before DRC and the flow.
      - medium
      - Every nine-conversion transient is bounded by events, not by the period, and faults
-       aim at short benches.
-     - phase times printed by ``.ci/run``; CPU times in the design notes
+       aim at short benches. Still open: the whole converter takes 11.0 minutes of CPU in the
+       fast range and 11.9 in the low-power range at tt (runs ``build/runs/conv_tt_f1`` and
+       ``conv_tt_f0``), against 5. A leaner driver3 is the next step.
+     - phase times printed by ``.ci/run``; attempts and CPU times in the design notes;
+       ``convert_run_time`` in ``signoff/pending``
    * - R9
      - A comparator that never flips (for example the narrow tail at 0.5 V common mode at
        ss_cold with FAST=0) repeats one decision, so all eight inputs give the same code. A

@@ -65,6 +65,10 @@ def main():
         "* decision buffers",
         "xbuf_decp decp_buf decp vdd 0 sg13g2_buf_1",
         "xbuf_decn decn_buf decn vdd 0 sg13g2_buf_1",
+        "",
+        "* the operating point finds the output latch balanced on the logic threshold;",
+        "* start it in one state, as a real latch powers up in one",
+        ".nodeset v(decp)=0 v(decn)=1",
     ]
     print("\n".join(lines))
 
