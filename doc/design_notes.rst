@@ -172,3 +172,43 @@ The whole nine-conversion deck with xtrtol 7 and a period/8 step limit takes 659
 (11.0 minutes CPU) in the fast range at tt (run ``build/runs/conv_tt_f1``), and 11.9 minutes in
 the low-power range (run ``build/runs/conv_tt_f0``). The 5-minute budget is not met. A driver
 with fewer transistors is the next step.
+
+Reference energy of the return to track
+---------------------------------------
+
+The transistors draw 78 to 111 C·VREF² from VREF a conversion at tt, against the 16 C·VREF²
+limit. Integrating the positive VREF current cycle by cycle over the record of the fast-range
+convert run at tt (``build/signoff/falsar/spec/convert/tt_fast_1/convert.dat``, Cu of 6.32 fF
+from the same run, cycles counted from 3.5 clock periods after time zero) gives the figures below.
+They lie within 0.3 C·VREF² of the totals that the post script prints, whose windows start five periods
+before each fall of SAMPLE that it finds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - input
+     - cycle 0
+     - cycles 5 to 14
+     - cycle 15
+     - total
+   * - -0.004
+     - 1.5
+     - 1.3
+     - 76.5
+     - 79.4
+   * - +0.004
+     - 0.4
+     - 1.3
+     - 76.5
+     - 78.3
+   * - +0.90
+     - 2.7
+     - 29.7
+     - 76.6
+     - 109.1
+
+The bit cycles draw little, as the switching scheme intends. The return to track in cycle 15
+recharges both L halves (64 C a side) from VCM to VREF, which is 64 C·VREF² on ideal
+capacitors, and the bottom-plate parasitics of the array and drivers add the rest. The limit
+cannot be met while the track state holds the L halves at VREF. The reference_energy row stays
+pending until the model is built, and the track state is a question for the plan.

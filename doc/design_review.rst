@@ -24,8 +24,8 @@ that is not built yet and stand in ``signoff/pending``.
      - Energy is counted over all 16 cycles, cycle 15 included, and the return goes through
        VCM. The reference_energy row is expected to miss and is listed with that analysis.
      - convert bench prints VREF energy per conversion over 16 cycles: 78 to 111 C·VREF², mean
-       94, at tt in either range (signoff run of 2026-12-24), more than this estimate, and not
-       yet broken down by cycle; model rows *pending*
+       94, at tt in either range (signoff run of 2026-12-24). Cycle 15 alone draws 76.5 of it in
+       every conversion (design notes), more than this estimate; model rows *pending*
    * - R2
      - With 1% unit sigma on both sides drawn independently, codes 511 and 512 carry the ratio
        errors of both sides' halves, 0.31 LSB rms against the 0.3 LSB limit. The published
