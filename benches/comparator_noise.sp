@@ -16,6 +16,9 @@ comparator input-referred noise, estimated from .noise
 
 .param cmode = 0.55
 .param vpin = 0.2
+* pin chokes: 1 MH, open in .ac and .noise; 1 pH in the transient, where a 1 MH choke
+* lets the held copy's inner nodes float and its latch stops the transient at its first step
+.param lpin = 1meg
 .param step = 0.47m
 .param period = {625n - 562.5n * fast}
 
@@ -60,10 +63,10 @@ XNOISELOADN noise_decn noise_outn vddl 0 sg13g2_buf_1
 * pins on the inner nodes of the held copy
 VPINXP pin_xp 0 {vpin}
 VPINXN pin_xn 0 {vpin}
-LPINXP pin_xp xnoise.xp 1meg
-LPINXN pin_xn xnoise.xn 1meg
-LPINDP 0 xnoise.dp 1meg
-LPINDN 0 xnoise.dn 1meg
+LPINXP pin_xp xnoise.xp {lpin}
+LPINXN pin_xn xnoise.xn {lpin}
+LPINDP 0 xnoise.dp {lpin}
+LPINDN 0 xnoise.dn {lpin}
 
 * timing for the control block
 VPROBEPERIOD probe_period 0 {period * 1e6}
@@ -81,6 +84,7 @@ set half = $&value
 set worst = 0
 foreach cm 0.0 0.3 0.55
   alterparam cmode = $cm
+  alterparam lpin = 1p
   reset
   save v(clkc) v(xdut.xp) v(xdut.xn) v(xdut.dp) v(xdut.dn)
   tran 0.02n $stop
@@ -95,6 +99,7 @@ foreach cm 0.0 0.3 0.55
   set xmiddle = $&xmiddle
 
   alterparam vpin = $xmiddle
+  alterparam lpin = 1meg
   reset
   save v(noisep) v(xnoise.xp) v(xnoise.xn)
   ac dec 20 1k 100g

@@ -68,6 +68,20 @@ list then applied to ``noise``, whose vectors are not node voltages, and ngspice
 "no data saved for Noise analysis". A ``delete all`` before ``noise`` clears the list, and the
 bench now gives 0.133 LSB at ss_hot in the fast range (run ``build/runs/cmp_noise2``).
 
+Noise bench stopped at its first transient step
+-----------------------------------------------
+
+``comparator_noise`` gave its figure at ss_hot, the row's corner, but at tt, ss_cold, ff_cold and
+ff_hot the transient of one or more common modes stopped at its first step with "Timestep too
+small: trouble with node fast" (or vdd), and the row had no value. The held copy sits in the same
+circuit as the working copy, with its inner nodes pinned through 1 MH chokes. In a transient a
+1 MH choke is open at the first step, so those nodes float while the copy is held in evaluation,
+and its latch regenerates at time zero. The choke is now a parameter: 1 pH for the transient,
+1 MH for ``.ac`` and ``.noise``. With the bench before the change ``signoff sim signoff/falsar.toml
+comparator_noise`` stopped at tt, ss_cold, ff_cold and ff_hot. With it, the same command on
+2026-12-25 gave 0.125 (tt), 0.099 (ss_cold), 0.133436 (ss_hot, as before to six digits), 0.114
+(ff_cold) and 0.148 LSB (ff_hot).
+
 Comparator too slow at high common mode
 ---------------------------------------
 
