@@ -121,6 +121,8 @@ foreach cm 0.0 0.3 0.55
     let k = k + 1
   end
   let rms = sqrt(total)
+  * one LSB at the top plates, 2*alpha*VREF/1024 = 1.883 mV: VREF = 1.0 V at every corner and
+  * alpha = 128Cu/(128Cu + Cp) = 0.964 with Cu = 6.32 fF (tt) and Cp at its 30 fF budget
   let lsb = rms / 1.883m
   echo "common mode $cm V: window $window s, xp and xn at $xmiddle V, $&rms V rms, $&lsb LSB"
   if lsb > $worst

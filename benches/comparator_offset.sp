@@ -83,6 +83,8 @@ while $step < 10
   set step = $&value
 end
 
+* one LSB at the top plates, 2*alpha*VREF/1024 = 1.883 mV: VREF = 1.0 V at every corner and
+* alpha = 128Cu/(128Cu + Cp) = 0.964 with Cu = 6.32 fF (tt) and Cp at its 30 fF budget
 let offset = ($low + $high) / 2 / 1.883m
 if $found = 0
   let offset = 1000

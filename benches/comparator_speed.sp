@@ -1,6 +1,7 @@
 comparator decision time, 0.5 LSB over the input common-mode range
 
 .param period = {625n - 562.5n * fast}
+* 0.47 mV a side, 0.94 mV differential: half of the 1.883 mV LSB at the top plates
 .param step = 0.47m
 
 * supplies, logic drivers on their own rail

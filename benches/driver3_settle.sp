@@ -152,6 +152,8 @@ CTOP top 0 30f
 save v(top) i(vvref)
 tran 0.1n 1.6u
 
+* one LSB at the top plates, 2*alpha*VREF/1024 = 1.883 mV: VREF = 1.0 V at every corner and
+* alpha = 128Cu/(128Cu + Cp) = 0.964 with Cu = 6.32 fF (tt) and Cp at its 30 fF budget
 let lsb = 1.883m
 let worst = 0
 let k = 1

@@ -161,6 +161,8 @@ XPROBE probe_in probe_out 0 vdd 0 tgate
 save v(top) i(vprobe_out)
 tran 2n 40.5u
 
+* one LSB at the top plates, 2*alpha*VREF/1024 = 1.883 mV: VREF = 1.0 V at every corner and
+* alpha = 128Cu/(128Cu + Cp) = 0.964 with Cu = 6.32 fF (tt) and Cp at its 30 fF budget
 let lsb = 1.883m
 let worst = 0
 let k = 0

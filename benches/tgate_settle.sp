@@ -184,6 +184,8 @@ CTOP top 0 27f
 save v(top) v(in_src)
 tran 1n 35u
 
+* one LSB at the top plates, 2*alpha*VREF/1024 = 1.883 mV: VREF = 1.0 V at every corner and
+* alpha = 128Cu/(128Cu + Cp) = 0.964 with Cu = 6.32 fF (tt) and Cp at its 30 fF budget
 let lsb = 1.883m
 let worst = 0
 let k = 1
