@@ -5,7 +5,8 @@ FALSAR power: the whole converter at a steady input
 * the series-pair middle nodes of the array have no DC path of their own
 .option rshunt=1e12
 
-* +0.30 of VREF, one settling conversion and three measured
+* +0.30 of VREF: one settling conversion, two measured, and a fourth whose start ends the
+* measured window (benches/power_post.py)
 vinp inp_src 0 {vcm+0.15*vref}
 vinn inn_src 0 {vcm-0.15*vref}
 rinp inp_src vip 500

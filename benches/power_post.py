@@ -10,7 +10,8 @@ REPORT = "build/flow/sar_ctrl/power_{range}.rpt"
 
 
 def analog_power(table):
-    """Average power from VDD, VREF and VCM over the whole conversions after the settling one."""
+    """Average power from VDD, VREF and VCM from the start of the conversion after the settling one
+    to the start of the last conversion found."""
     time = column(table, "time")
     starts, _ = conversion_starts(time, column(table, "v(sample)"))
     if len(starts) < SETTLING_CONVERSIONS + 2:
