@@ -51,7 +51,8 @@ module sar_ctrl (
 
     next_p = level_p;
     next_n = level_n;
-    higher_p = cycle == CYCLE_FIRST_MOVE ? DECP : first;
+    // lower and higher_p serve cycles 6 to 13 only, after comparison 1 is registered in first
+    higher_p = first;
     raise = DECP == first;
     lower = higher_p ? level_n : level_p;
     group = int'(cycle) - 7;
