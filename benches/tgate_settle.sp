@@ -1,5 +1,7 @@
 tgate sampling settle at 16 MHz behind 500 ohm
 
+.include unit_caps32.spice
+
 * supplies
 VDD vdd 0 {vdd}
 
@@ -48,135 +50,11 @@ RIN in_src in 500
 
 XDUT in top sample vdd 0 tgate
 
-* array top plate, bottom plates held at VSS
-XCU1 top 0 cap_cmim w=2u l=2u
-XCU2 top 0 cap_cmim w=2u l=2u
-XCU3 top 0 cap_cmim w=2u l=2u
-XCU4 top 0 cap_cmim w=2u l=2u
-XCU5 top 0 cap_cmim w=2u l=2u
-XCU6 top 0 cap_cmim w=2u l=2u
-XCU7 top 0 cap_cmim w=2u l=2u
-XCU8 top 0 cap_cmim w=2u l=2u
-XCU9 top 0 cap_cmim w=2u l=2u
-XCU10 top 0 cap_cmim w=2u l=2u
-XCU11 top 0 cap_cmim w=2u l=2u
-XCU12 top 0 cap_cmim w=2u l=2u
-XCU13 top 0 cap_cmim w=2u l=2u
-XCU14 top 0 cap_cmim w=2u l=2u
-XCU15 top 0 cap_cmim w=2u l=2u
-XCU16 top 0 cap_cmim w=2u l=2u
-XCU17 top 0 cap_cmim w=2u l=2u
-XCU18 top 0 cap_cmim w=2u l=2u
-XCU19 top 0 cap_cmim w=2u l=2u
-XCU20 top 0 cap_cmim w=2u l=2u
-XCU21 top 0 cap_cmim w=2u l=2u
-XCU22 top 0 cap_cmim w=2u l=2u
-XCU23 top 0 cap_cmim w=2u l=2u
-XCU24 top 0 cap_cmim w=2u l=2u
-XCU25 top 0 cap_cmim w=2u l=2u
-XCU26 top 0 cap_cmim w=2u l=2u
-XCU27 top 0 cap_cmim w=2u l=2u
-XCU28 top 0 cap_cmim w=2u l=2u
-XCU29 top 0 cap_cmim w=2u l=2u
-XCU30 top 0 cap_cmim w=2u l=2u
-XCU31 top 0 cap_cmim w=2u l=2u
-XCU32 top 0 cap_cmim w=2u l=2u
-XCU33 top 0 cap_cmim w=2u l=2u
-XCU34 top 0 cap_cmim w=2u l=2u
-XCU35 top 0 cap_cmim w=2u l=2u
-XCU36 top 0 cap_cmim w=2u l=2u
-XCU37 top 0 cap_cmim w=2u l=2u
-XCU38 top 0 cap_cmim w=2u l=2u
-XCU39 top 0 cap_cmim w=2u l=2u
-XCU40 top 0 cap_cmim w=2u l=2u
-XCU41 top 0 cap_cmim w=2u l=2u
-XCU42 top 0 cap_cmim w=2u l=2u
-XCU43 top 0 cap_cmim w=2u l=2u
-XCU44 top 0 cap_cmim w=2u l=2u
-XCU45 top 0 cap_cmim w=2u l=2u
-XCU46 top 0 cap_cmim w=2u l=2u
-XCU47 top 0 cap_cmim w=2u l=2u
-XCU48 top 0 cap_cmim w=2u l=2u
-XCU49 top 0 cap_cmim w=2u l=2u
-XCU50 top 0 cap_cmim w=2u l=2u
-XCU51 top 0 cap_cmim w=2u l=2u
-XCU52 top 0 cap_cmim w=2u l=2u
-XCU53 top 0 cap_cmim w=2u l=2u
-XCU54 top 0 cap_cmim w=2u l=2u
-XCU55 top 0 cap_cmim w=2u l=2u
-XCU56 top 0 cap_cmim w=2u l=2u
-XCU57 top 0 cap_cmim w=2u l=2u
-XCU58 top 0 cap_cmim w=2u l=2u
-XCU59 top 0 cap_cmim w=2u l=2u
-XCU60 top 0 cap_cmim w=2u l=2u
-XCU61 top 0 cap_cmim w=2u l=2u
-XCU62 top 0 cap_cmim w=2u l=2u
-XCU63 top 0 cap_cmim w=2u l=2u
-XCU64 top 0 cap_cmim w=2u l=2u
-XCU65 top 0 cap_cmim w=2u l=2u
-XCU66 top 0 cap_cmim w=2u l=2u
-XCU67 top 0 cap_cmim w=2u l=2u
-XCU68 top 0 cap_cmim w=2u l=2u
-XCU69 top 0 cap_cmim w=2u l=2u
-XCU70 top 0 cap_cmim w=2u l=2u
-XCU71 top 0 cap_cmim w=2u l=2u
-XCU72 top 0 cap_cmim w=2u l=2u
-XCU73 top 0 cap_cmim w=2u l=2u
-XCU74 top 0 cap_cmim w=2u l=2u
-XCU75 top 0 cap_cmim w=2u l=2u
-XCU76 top 0 cap_cmim w=2u l=2u
-XCU77 top 0 cap_cmim w=2u l=2u
-XCU78 top 0 cap_cmim w=2u l=2u
-XCU79 top 0 cap_cmim w=2u l=2u
-XCU80 top 0 cap_cmim w=2u l=2u
-XCU81 top 0 cap_cmim w=2u l=2u
-XCU82 top 0 cap_cmim w=2u l=2u
-XCU83 top 0 cap_cmim w=2u l=2u
-XCU84 top 0 cap_cmim w=2u l=2u
-XCU85 top 0 cap_cmim w=2u l=2u
-XCU86 top 0 cap_cmim w=2u l=2u
-XCU87 top 0 cap_cmim w=2u l=2u
-XCU88 top 0 cap_cmim w=2u l=2u
-XCU89 top 0 cap_cmim w=2u l=2u
-XCU90 top 0 cap_cmim w=2u l=2u
-XCU91 top 0 cap_cmim w=2u l=2u
-XCU92 top 0 cap_cmim w=2u l=2u
-XCU93 top 0 cap_cmim w=2u l=2u
-XCU94 top 0 cap_cmim w=2u l=2u
-XCU95 top 0 cap_cmim w=2u l=2u
-XCU96 top 0 cap_cmim w=2u l=2u
-XCU97 top 0 cap_cmim w=2u l=2u
-XCU98 top 0 cap_cmim w=2u l=2u
-XCU99 top 0 cap_cmim w=2u l=2u
-XCU100 top 0 cap_cmim w=2u l=2u
-XCU101 top 0 cap_cmim w=2u l=2u
-XCU102 top 0 cap_cmim w=2u l=2u
-XCU103 top 0 cap_cmim w=2u l=2u
-XCU104 top 0 cap_cmim w=2u l=2u
-XCU105 top 0 cap_cmim w=2u l=2u
-XCU106 top 0 cap_cmim w=2u l=2u
-XCU107 top 0 cap_cmim w=2u l=2u
-XCU108 top 0 cap_cmim w=2u l=2u
-XCU109 top 0 cap_cmim w=2u l=2u
-XCU110 top 0 cap_cmim w=2u l=2u
-XCU111 top 0 cap_cmim w=2u l=2u
-XCU112 top 0 cap_cmim w=2u l=2u
-XCU113 top 0 cap_cmim w=2u l=2u
-XCU114 top 0 cap_cmim w=2u l=2u
-XCU115 top 0 cap_cmim w=2u l=2u
-XCU116 top 0 cap_cmim w=2u l=2u
-XCU117 top 0 cap_cmim w=2u l=2u
-XCU118 top 0 cap_cmim w=2u l=2u
-XCU119 top 0 cap_cmim w=2u l=2u
-XCU120 top 0 cap_cmim w=2u l=2u
-XCU121 top 0 cap_cmim w=2u l=2u
-XCU122 top 0 cap_cmim w=2u l=2u
-XCU123 top 0 cap_cmim w=2u l=2u
-XCU124 top 0 cap_cmim w=2u l=2u
-XCU125 top 0 cap_cmim w=2u l=2u
-XCU126 top 0 cap_cmim w=2u l=2u
-XCU127 top 0 cap_cmim w=2u l=2u
-XCU128 top 0 cap_cmim w=2u l=2u
+* array top plate, 128 units with bottom plates held at VSS
+XCU1 top 0 unit_caps32
+XCU2 top 0 unit_caps32
+XCU3 top 0 unit_caps32
+XCU4 top 0 unit_caps32
 * comparator gates and top-plate routing, the 30 fF budget less the switch itself
 CTOP top 0 27f
 
