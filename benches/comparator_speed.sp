@@ -44,7 +44,7 @@ XDUT inp inn clkc fast outp outn vdd 0 comparator
 XLOADP decp outp vddl 0 sg13g2_buf_1
 XLOADN decn outn vddl 0 sg13g2_buf_1
 
-.save v(clkc) v(outp) v(outn) i(vdd) v(xdut.dp) v(xdut.dn) v(xdut.xp) v(xdut.xn) v(xdut.tail) v(inp) v(inn)
+.save v(clkc) v(outp) v(outn) i(vdd)
 .tran {period/125} {7 * period}
 
 * each target edge is searched from its own clock edge on. a wrong or missing
