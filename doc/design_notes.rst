@@ -3,7 +3,8 @@ Design notes
 
 Each failure met while the first cut was designed, with its cause and fix. Figures name the
 run folder that produced them, under ``build/`` of the working tree that ran them (run folders
-are not committed).
+are not committed). Every simulated figure here comes from the schematic netlists: no layout is
+extracted and the model is not built yet.
 
 Array series pairs fail the operating point
 -------------------------------------------

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed once before design work, on the specification and the plan alone. Each
 finding below is a case worked by hand or in a short script, with the fix that the plan now
 carries. A second reading of the plan added R9. Items marked *pending* are covered by a part
-that is not built yet and stand in ``signoff/pending``.
+that is not built yet and stand in ``signoff/pending``. Figures in the failing cases are worked by
+hand or in a short script from the plan; figures in the last column come from the named runs of the schematic
+netlists (no layout is extracted and the model is not built yet).
 
 .. list-table::
    :header-rows: 1
