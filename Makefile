@@ -1,14 +1,29 @@
 PYTHON ?= python3
 CORNERS := tt ss ff
 
-.PHONY: all cells gmid logic test convert clean
+PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
-all: cells gmid logic
+.PHONY: all cells gds gmid logic test convert png clean
 
-cells: cells/cdac_array.spice benches/falsar_harness.spice
+all: cells gds gmid logic
+
+cells: cells/cdac_array.spice benches/falsar_harness.spice benches/cdac_ratio.sp
 
 cells/cdac_array.spice: tools/gen_cdac.py
 	$(PYTHON) tools/gen_cdac.py > $@
+
+gds: build/gds/cdac_array.gds
+
+build/gds/cdac_array.gds: tools/draw_cdac.py
+	$(PYTHON) tools/draw_cdac.py --out $@
+
+png: doc/cdac_array.png
+
+doc/cdac_array.png: build/gds/cdac_array.gds tools/render_gds.py
+	$(PYTHON_KLAYOUT) tools/render_gds.py $< $@
+
+benches/cdac_ratio.sp: tools/gen_ratio_bench.py
+	$(PYTHON) tools/gen_ratio_bench.py > $@
 
 benches/falsar_harness.spice: tools/gen_harness.py
 	$(PYTHON) tools/gen_harness.py > $@

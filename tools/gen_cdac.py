@@ -6,10 +6,6 @@ UNIT = "cap_cmim w=2u l=2u"
 # group order within a half, A and B last
 GROUPS = ["32", "16", "8", "4", "2", "1", "a", "b"]
 
-# wire loads, from 134 units a side at 3 um pitch
-TOP_WIRE_FF = 5.0
-BOTTOM_WIRE_FF_PER_UNIT = 0.2
-
 
 def groups():
     for half in ("m", "l"):
@@ -19,11 +15,7 @@ def groups():
 
 def side(letter):
     top = f"TOP{letter.upper()}"
-    lines = [
-        f"* {letter} side",
-        "* each group's cwire is its bottom-plate routing, 3 um of Metal4 a unit",
-        "* at about 0.07 fF/um",
-    ]
+    lines = [f"* {letter} side"]
     for index, (half, name) in enumerate(groups()):
         bottom = f"B{letter.upper()}{index}"
         lines.append("")
@@ -32,16 +24,9 @@ def side(letter):
             middle = f"mid{letter}{index}"
             lines.append(f"xc{letter}{index}_top {top} {middle} {UNIT}")
             lines.append(f"xc{letter}{index}_bottom {middle} {bottom} {UNIT}")
-            units = 1  # only the lower unit reaches the bottom net
         else:
-            units = int(name)
-            for unit in range(units):
+            for unit in range(int(name)):
                 lines.append(f"xc{letter}{index}_{unit} {top} {bottom} {UNIT}")
-        load = units * BOTTOM_WIRE_FF_PER_UNIT
-        lines.append(f"cwire_b{letter}{index} {bottom} VSS {load:.1f}f")
-    lines.append("")
-    lines.append("* top-plate routing, about 400 um of TopMetal1 at 0.012 fF/um over the shield")
-    lines.append(f"cwire_top{letter} {top} VSS {TOP_WIRE_FF:.1f}f")
     return lines
 
 
@@ -53,7 +38,8 @@ def main():
         "",
         "* PLUS of cap_cmim is the MIM top electrode, the terminal with the smaller",
         "* parasitic, so it goes to the top plate (to the middle node in a series pair).",
-        "* The kit model has no plate parasitic of its own, so the wire loads carry it.",
+        "* The kit model has no plate parasitic of its own. The drawn array",
+        "* (tools/draw_cdac.py) carries it once extracted, so no wire load stands here.",
         "",
         "* the middle node of each A and B pair has no DC path, as in silicon. A deck",
         "* must give it one (.option rshunt), because gmin does not reach a node that",
