@@ -44,10 +44,11 @@ BOUNDARY_GAP = 6.0
 CENTRE_GAP = 4.0
 RING_GAP = 4.0
 
-# the top-plate bars run between the last unit row and the ring row
+# the top-plate bars run between the last unit row and the ring row; the ring
+# row stands 10 um off, because at the unit pitch the bars couple to its pads
 BAR_OFFSET = 2.5
 BAR_WIDTH = 1.64
-RING_ROW_OFFSET = 6.7
+RING_ROW_OFFSET = 10.0
 
 # bottom-plate tracks (Metal4) under each row of plates, trunks (Metal3) at the sides
 TRACK_PITCH = 0.42
