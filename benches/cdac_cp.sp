@@ -182,10 +182,6 @@ vsense_n15 lone_bn15 0 0
 .meas tran ctop_p_ff param='charge*1e15/((p_end-p_start)-(p_start-p_before))'
 .meas tran ctop_n_ff param='charge*1e15/((n_end-n_start)-(n_start-n_before))'
 .meas tran cu_ff param='charge*1e15/128/(unit_end-unit_start)'
-.meas tran cp_p_ff param='ctop_p_ff-128*cu_ff'
-.meas tran cp_n_ff param='ctop_n_ff-128*cu_ff'
-.meas tran cp_ff param='max(cp_p_ff, cp_n_ff)'
-.meas tran alpha param='128*cu_ff/(128*cu_ff+cp_ff)'
 
 * groups alone, in units
 .meas tran lone_p_low find v(lone_topp) at=15n
@@ -256,5 +252,15 @@ vsense_n15 lone_bn15 0 0
 .meas tran group_n14 param='q_n14*1e15/(lone_n_high-lone_n_low)/cu_ff'
 .meas tran q_n15 integ i(vsense_n15) from=15n to=50n
 .meas tran group_n15 param='q_n15*1e15/(lone_n_high-lone_n_low)/cu_ff'
+
+* switched capacitance of each side, from the groups alone above. The drawn array
+* couples each strip to its own units' plate margins as well, which the bottom
+* plates switch, so only the rest counts as parasitic.
+.meas tran switched_p_ff param='(q_p0+q_p1+q_p2+q_p3+q_p4+q_p5+q_p6+q_p7+q_p8+q_p9+q_p10+q_p11+q_p12+q_p13+q_p14+q_p15)*1e15/(lone_p_high-lone_p_low)'
+.meas tran switched_n_ff param='(q_n0+q_n1+q_n2+q_n3+q_n4+q_n5+q_n6+q_n7+q_n8+q_n9+q_n10+q_n11+q_n12+q_n13+q_n14+q_n15)*1e15/(lone_n_high-lone_n_low)'
+.meas tran cp_p_ff param='ctop_p_ff-switched_p_ff'
+.meas tran cp_n_ff param='ctop_n_ff-switched_n_ff'
+.meas tran cp_ff param='max(cp_p_ff, cp_n_ff)'
+.meas tran alpha param='min(switched_p_ff/ctop_p_ff, switched_n_ff/ctop_n_ff)'
 
 .end
