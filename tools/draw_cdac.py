@@ -114,16 +114,8 @@ def mirror(slot):
     return (COLUMNS - 1 - column, ROWS - 1 - row)
 
 
-def side_of(column):
-    return "p" if column in SIDE_COLUMNS["p"] else "n"
-
-
 def bottom_net(side, index):
     return f"B{side.upper()}{index}"
-
-
-def middle_net(side, index):
-    return f"mid{side}{index}"
 
 
 def top_net(side):
