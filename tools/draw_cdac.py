@@ -61,7 +61,6 @@ FRAME_WIDTH = 1.4
 COLUMNS = 16
 ROWS = 17
 CENTRE_COLUMN = (COLUMNS - 1) / 2
-CENTRE_ROW = (ROWS - 1) / 2
 
 # group order within a half, as in the schematic: bottom net index = 8 * half + position
 WEIGHTS = [32, 16, 8, 4, 2, 1, "a", "b"]
@@ -183,7 +182,7 @@ def placement():
 
 
 def spread(taken, side):
-    """Gives the plates beside each floating middle node to eight different groups."""
+    """Gives the plates beside the floating middle nodes to as many different groups."""
     uppers = [slot for slot, (kind, s, _) in taken.items() if kind == "upper"]
     beside = []
     for column, row in uppers:
@@ -377,7 +376,7 @@ class Router:
             x = trunk_x[(side, net)]
             high = max(high, low + 0.6)
             rect(cell, METAL3, x - TRACK_WIDTH / 2, low - margin, x + TRACK_WIDTH / 2, high + margin)
-            if not net.startswith("mid") and (side == "left" or "left" not in sides[net]):
+            if side == "left" or "left" not in sides[net]:
                 label(cell, METAL3, net, x, high)
 
 
@@ -421,7 +420,6 @@ def draw(slots):
             shields.append((column, row))
 
     # top-plate strips and bars
-    bars = {}
     for side, columns in SIDE_COLUMNS.items():
         xs = [column_x(c) for c in columns]
         low_x, high_x = min(xs) - PAD_HALF, max(xs) + PAD_HALF
@@ -429,7 +427,6 @@ def draw(slots):
             y0 = row_y(ROWS - 1) + BAR_OFFSET
         else:
             y0 = row_y(0) - BAR_OFFSET - BAR_WIDTH
-        bars[side] = (low_x, y0, high_x, y0 + BAR_WIDTH)
         rect(cell, TOPMETAL1, low_x, y0, high_x, y0 + BAR_WIDTH)
         label(cell, TOPMETAL1, top_net(side), (low_x + high_x) / 2, y0 + BAR_WIDTH / 2)
         for column in columns:
