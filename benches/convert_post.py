@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Codes, linearity, gain, offset and reference draw of the convert bench, from its convert.dat."""
+"""Codes, linearity, gain, offset, reference draw and run time of the convert bench, from its convert.dat and run.log."""
 import math
 import os
+import re
 import sys
 
 BITS = 10
@@ -14,6 +15,8 @@ CU_WINDOW = (40e-9, 110e-9)
 CU_SLOPE = 1.0 / 100e-9
 DECISION_LEAD = 2e-9
 ALPHA_LEAD = 3e-9
+RETURN_CYCLE = 15
+CPU_LINE = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$", re.MULTILINE)
 
 
 class BenchError(Exception):
@@ -46,6 +49,32 @@ def read_table(path):
     if any(later <= earlier for earlier, later in zip(time, time[1:])):
         raise BenchError(f"{path}: time does not increase")
     return columns
+
+
+def cpu_seconds(path):
+    """CPU time of the analysis, from the rusage line that the deck writes into its log."""
+    try:
+        with open(path, errors="replace") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error}") from error
+    found = CPU_LINE.findall(text)
+    if not found:
+        raise BenchError(f"{path} holds no analysis time")
+    try:
+        seconds = float(found[-1])
+    except ValueError as error:
+        raise BenchError(f"{path}: analysis time {found[-1]!r} is not a number") from error
+    if not math.isfinite(seconds) or seconds <= 0:
+        raise BenchError(f"{path}: analysis time {found[-1]!r} is not positive")
+    return seconds
+
+
+def extremes(time, values, start, stop):
+    """Lowest and highest value over [start, stop], interpolated ends included."""
+    inside = [value_at(time, values, start), value_at(time, values, stop)]
+    inside += [v for t, v in zip(time, values) if start < t < stop]
+    return min(inside), max(inside)
 
 
 def column(table, name):
@@ -182,14 +211,32 @@ def analyse(table):
             value_at(time, topp, before) - value_at(time, topn, before))
         alpha = 2 * abs(step) / level
 
+        # vref energy by cycle group, positive current only
+        scale = level / (cu * level**2)
+        back = start + RETURN_CYCLE * period
+        groups = {
+            "sample": charge(time, vref_current, start, fall, positive_only=True) * scale,
+            "bits": charge(time, vref_current, fall, back, positive_only=True) * scale,
+            "return": charge(time, vref_current, back, stop, positive_only=True) * scale,
+        }
+
+        # floating top plates over the hold phase, and the sampled error against the input
+        low_p, high_p = extremes(time, topp, fall, stop)
+        low_n, high_n = extremes(time, topn, fall, stop)
+        held = value_at(time, topp, fall) - value_at(time, topn, fall)
+
         results.append({
             "input": (inp - inn) / level,
             "code": code,
             "decisions": decisions,
             "alpha": alpha,
-            "vref_energy": charge(time, vref_current, start, stop, positive_only=True) * level / (cu * level**2),
+            "vref_energy": charge(time, vref_current, start, stop, positive_only=True) * scale,
+            "vref_groups": groups,
             "vcm_energy": charge(time, vcm_current, start, stop, positive_only=True) * value_at(time, vcm, fall)
             / (cu * level**2),
+            "top_low": min(low_p, low_n),
+            "top_high": max(high_p, high_n),
+            "sample_error_lsb": (held - (inp - inn)) / (2 * level / FULL_CODE),
         })
 
     measured = results[SETTLING_CONVERSIONS:]
@@ -217,8 +264,14 @@ def report(summary):
         lines.append(f"input_{number} = {result['input']:.5f}")
         lines.append(f"code_{number} = {result['code']}")
         lines.append(f"vref_energy_{number} = {result['vref_energy']:.3f}")
+        for group, energy in result["vref_groups"].items():
+            lines.append(f"vref_{group}_{number} = {energy:.3f}")
         lines.append(f"vcm_energy_{number} = {result['vcm_energy']:.3f}")
-    energies = [r["vref_energy"] for r in summary["conversions"]]
+        lines.append(f"top_low_{number} = {result['top_low']:.4f}")
+        lines.append(f"top_high_{number} = {result['top_high']:.4f}")
+        lines.append(f"sample_error_lsb_{number} = {result['sample_error_lsb']:.4f}")
+    conversions = summary["conversions"]
+    energies = [r["vref_energy"] for r in conversions]
     lines += [
         f"cu_ff = {summary['cu'] * 1e15:.4f}",
         f"alpha = {summary['alpha']:.4f}",
@@ -228,7 +281,12 @@ def report(summary):
         f"dout_errors = {summary['dout_errors']}",
         f"vref_energy_mean = {sum(energies) / len(energies):.3f}",
         f"error_lsb = {abs(summary['worst_residual']):.3f}",
+        f"top_low = {min(r['top_low'] for r in conversions):.4f}",
+        f"top_high = {max(r['top_high'] for r in conversions):.4f}",
+        f"sample_error_lsb = {max(abs(r['sample_error_lsb']) for r in conversions):.4f}",
     ]
+    if "cpu_s" in summary:
+        lines.append(f"cpu_s = {summary['cpu_s']:.1f}")
     return lines
 
 
@@ -236,6 +294,7 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         summary = analyse(read_table(os.path.join(folder, "convert.dat")))
+        summary["cpu_s"] = cpu_seconds(os.path.join(folder, "run.log"))
     except BenchError as error:
         print(f"convert_post: {error}", file=sys.stderr)
         return 1

@@ -17,8 +17,15 @@ VCM = 0.5
 VDD = 1.2
 
 
-def synthetic(inputs, codes, alpha=1.0, vref_pulse=(1e-3, 20e-9), vref_return=0.0, decision_codes=None):
-    """A convert.dat image: one settling conversion, then one conversion per input."""
+def synthetic(inputs, codes, alpha=1.0, vref_pulse=(1e-3, 20e-9), vref_return=0.0, decision_codes=None,
+              draws=(), offset=0.0, glitches=()):
+    """A convert.dat image: one settling conversion, then one conversion per input.
+
+    draws adds VREF current triangles of 20 ns, as (cycle, peak), 2 ns into that cycle of every
+    conversion; offset is added to the top-plate difference throughout; glitches holds a top plate
+    at a level over the first half of cycle 10, as (conversion, plate, level) with conversion 1
+    the first measured one.
+    """
     inputs = [inputs[0]] + list(inputs)
     codes = [codes[0]] + list(codes)
     decision_codes = codes if decision_codes is None else [decision_codes[0]] + list(decision_codes)
@@ -48,6 +55,10 @@ def synthetic(inputs, codes, alpha=1.0, vref_pulse=(1e-3, 20e-9), vref_return=0.
         drawn = peak * (1 - abs(2 * since / width - 1)) if 0 <= since <= width else 0.0
         back = local - 15 * PERIOD
         returned = vref_return * (1 - abs(2 * back / width - 1)) if 0 <= back <= width else 0.0
+        for cycle_at, height in draws:
+            since_draw = local - cycle_at * PERIOD - 2e-9
+            if 0 <= since_draw <= 20e-9:
+                drawn += height * (1 - abs(since_draw / 10e-9 - 1))
         ramp = CU / 100e-9 if 20e-9 <= t <= 120e-9 else 0.0
         row = {
             "time": t,
@@ -58,12 +69,15 @@ def synthetic(inputs, codes, alpha=1.0, vref_pulse=(1e-3, 20e-9), vref_return=0.
             "v(vref_src)": VREF,
             "v(vcm_src)": VCM,
             "v(vref)": VREF,
-            "v(xcore.topp)": VCM + 0.5 * differential,
-            "v(xcore.topn)": VCM - 0.5 * differential,
+            "v(xcore.topp)": VCM + 0.5 * (differential + offset),
+            "v(xcore.topn)": VCM - 0.5 * (differential + offset),
             "i(vvref)": -(drawn - returned),
             "i(vvcm)": 0.0,
             "i(vcu)": -ramp,
         }
+        for conversion, plate, level in glitches:
+            if frame == conversion and t >= START and 10 <= cycle < 10.5:
+                row[f"v(xcore.top{plate})"] = level
         for bit in range(10):
             row[f"v(dout{bit})"] = VDD * ((shown >> bit) & 1)
         for name in names:
@@ -169,12 +183,97 @@ class AnalyseTest(unittest.TestCase):
         self.assertEqual(summary["dout_errors"], len(INPUTS) - 1)
 
 
+class CycleGroupTest(unittest.TestCase):
+    def test_draws_land_in_their_groups(self):
+        # 2000 C·VREF² a milliampere of peak; the cycle 6 triangle of 1 mA is always there
+        draws = ((1, 0.5e-3), (4, 0.25e-3), (5, 2e-3), (14, 0.1e-3), (15, 3e-3))
+        summary = post.analyse(synthetic(INPUTS, LINE, draws=draws))
+        for result in summary["conversions"]:
+            groups = result["vref_groups"]
+            self.assertAlmostEqual(groups["sample"], 1500, delta=2)
+            self.assertAlmostEqual(groups["bits"], 6200, delta=4)
+            self.assertAlmostEqual(groups["return"], 6000, delta=4)
+            self.assertAlmostEqual(sum(groups.values()), result["vref_energy"], delta=0.01)
+
+    def test_returned_charge_in_cycle_15_is_not_credited(self):
+        # the returned lobe sits early in cycle 15, the draw in its second half
+        summary = post.analyse(synthetic(INPUTS, LINE, vref_return=0.5e-3, draws=((15.5, 1e-3),)))
+        for result in summary["conversions"]:
+            self.assertAlmostEqual(result["vref_groups"]["return"], 2000, delta=2)
+            self.assertAlmostEqual(result["vref_groups"]["bits"], 2000, delta=2)
+
+    def test_report_names_each_group(self):
+        lines = post.report(post.analyse(synthetic(INPUTS, LINE, draws=((15, 1e-3),))))
+        figures = dict(line.split(" = ") for line in lines)
+        for number in range(1, len(INPUTS) + 1):
+            self.assertEqual(float(figures[f"vref_sample_{number}"]), 0)
+            self.assertAlmostEqual(float(figures[f"vref_bits_{number}"]), 2000, delta=2)
+            self.assertAlmostEqual(float(figures[f"vref_return_{number}"]), 2000, delta=2)
+
+
+class TopPlateTest(unittest.TestCase):
+    def test_floating_range_and_worst_in_either_order(self):
+        # the plain synthetic hold spans -0.145 to 1.145 V, so the glitches lie outside it
+        for first, last in ((-0.3, -0.2), (-0.2, -0.3)):
+            glitches = ((2, "n", first), (6, "p", last), (4, "p", 1.25))
+            summary = post.analyse(synthetic(INPUTS, LINE, alpha=0.98, glitches=glitches))
+            conversions = summary["conversions"]
+            self.assertAlmostEqual(conversions[1]["top_low"], first, places=6)
+            self.assertAlmostEqual(conversions[5]["top_low"], last, places=6)
+            self.assertAlmostEqual(conversions[3]["top_high"], 1.25, places=6)
+            lines = post.report(summary)
+            self.assertIn("top_low = -0.3000", lines)
+            self.assertIn("top_high = 1.2500", lines)
+
+    def test_plain_hold_stays_inside_the_differences(self):
+        summary = post.analyse(synthetic(INPUTS, LINE, alpha=0.98))
+        for x, result in zip(INPUTS, summary["conversions"]):
+            swing = max(abs(x), abs(x - 0.49))
+            self.assertAlmostEqual(result["top_low"], VCM - 0.5 * swing * VREF, delta=1e-4)
+            self.assertAlmostEqual(result["top_high"], VCM + 0.5 * swing * VREF, delta=1e-4)
+
+    def test_sampled_error_has_its_sign_and_scale(self):
+        # 1.953 mV a LSB at VREF = 1 V
+        for offset, expected in ((2 / 512, 2.0), (-1 / 512, -1.0)):
+            summary = post.analyse(synthetic(INPUTS, LINE, offset=offset))
+            for result in summary["conversions"]:
+                self.assertAlmostEqual(result["sample_error_lsb"], expected, delta=0.002)
+            self.assertIn(f"sample_error_lsb = {abs(expected):.4f}", post.report(summary))
+
+
+class CpuTest(unittest.TestCase):
+    def setUp(self):
+        self.path = os.path.join(tempfile.mkdtemp(), "run.log")
+
+    def log(self, text):
+        with open(self.path, "w") as handle:
+            handle.write(text)
+        return post.cpu_seconds(self.path)
+
+    def test_reads_the_analysis_time(self):
+        text = "No. of Data Rows : 9\nTotal analysis time (seconds) = 312.25\nTotal elapsed time (seconds) = 400.1 \n"
+        self.assertAlmostEqual(self.log(text), 312.25)
+
+    def test_missing_zero_or_garbled_time_fails(self):
+        for text in ("Total elapsed time (seconds) = 400.1 \n", "Total analysis time (seconds) = 0\n",
+                     "Total analysis time (seconds) = 3x1\n", "Total analysis time (seconds) = nan\n"):
+            with self.assertRaises(post.BenchError):
+                self.log(text)
+
+    def test_missing_log_fails(self):
+        with self.assertRaises(post.BenchError):
+            post.cpu_seconds(self.path)
+
+
 class InputTest(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.mkdtemp()
         self.path = os.path.join(self.folder, "convert.dat")
 
-    def run_post(self):
+    def run_post(self, log="Total analysis time (seconds) = 312.25\n"):
+        if log is not None:
+            with open(os.path.join(self.folder, "run.log"), "w") as handle:
+                handle.write(log)
         environment = dict(os.environ, SIGNOFF_DIR=self.folder)
         script = os.path.join(os.path.dirname(__file__), "..", "benches", "convert_post.py")
         return subprocess.run([sys.executable, script], env=environment, capture_output=True, text=True)
@@ -185,6 +284,14 @@ class InputTest(unittest.TestCase):
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertIn("error_lsb = 0.000", result.stdout)
         self.assertIn("code_8 = 812", result.stdout)
+        self.assertIn("cpu_s = 312.2", result.stdout)
+
+    def test_missing_run_time_fails(self):
+        write(synthetic(INPUTS, LINE), self.path)
+        for log in (None, "Total elapsed time (seconds) = 400.1 \n"):
+            result = self.run_post(log)
+            self.assertNotEqual(result.returncode, 0)
+            self.assertNotIn("cpu_s", result.stdout)
 
     def test_missing_file_fails(self):
         result = self.run_post()
