@@ -45,16 +45,16 @@ module sar_ctrl (
 
   // driver moves at the edge that ends the current cycle
   always_comb begin
-    logic          higher_p, raise;
-    level_t [15:0] lower;
+    logic          raise;
+    level_t [15:0] higher, lower;
     int            group;
 
     next_p = level_p;
     next_n = level_n;
-    // lower and higher_p serve cycles 6 to 13 only, after comparison 1 is registered in first
-    higher_p = first;
+    // higher and lower serve cycles 6 to 13 only, after comparison 1 is registered in first
     raise = DECP == first;
-    lower = higher_p ? level_n : level_p;
+    higher = first ? level_p : level_n;
+    lower = first ? level_n : level_p;
     group = int'(cycle) - 7;
 
     case (cycle)
@@ -64,23 +64,28 @@ module sar_ctrl (
           if (DECP) next_p[index] = LEVEL_VSS;
           else next_n[index] = LEVEL_VSS;
 
-      // the lower side moves its M half (bits equal) or L half to VCM
+      // bits equal: the lower side's M half to VCM; bits differ: the higher side's L half back to VCM
       4'd6:
-        for (int index = 0; index < 16; index++)
-          if (raise == (index < HALF)) lower[index] = LEVEL_VCM;
+        for (int index = 0; index < HALF; index++)
+          if (raise) lower[index] = LEVEL_VCM;
+          else higher[index + HALF] = LEVEL_VCM;
 
       // groups 32 to 1, then pair A, on the lower side
       4'd7, 4'd8, 4'd9, 4'd10, 4'd11, 4'd12, 4'd13:
         if (branch_equal) lower[group] = raise ? LEVEL_VREF : LEVEL_VSS;
         else if (raise) lower[group] = LEVEL_VCM;
-        else lower[group + HALF] = LEVEL_VSS;
+        else lower[group + HALF] = LEVEL_VCM;
 
-      // first step of the return to track
+      // return to track, first step: VSS-bound groups to VSS, VREF-bound groups away from VREF to VCM
       4'd14:
-        for (int index = 0; index < 16; index++) begin
-          next_p[index] = LEVEL_VCM;
-          next_n[index] = LEVEL_VCM;
-        end
+        for (int index = 0; index < 16; index++)
+          if (index < HALF) begin
+            next_p[index] = LEVEL_VSS;
+            next_n[index] = LEVEL_VSS;
+          end else begin
+            if (level_p[index] != LEVEL_VREF) next_p[index] = LEVEL_VCM;
+            if (level_n[index] != LEVEL_VREF) next_n[index] = LEVEL_VCM;
+          end
 
       4'd15:
         for (int index = 0; index < 16; index++) begin
@@ -92,8 +97,8 @@ module sar_ctrl (
     endcase
 
     if (cycle >= 4'd6 && cycle <= 4'd13) begin
-      if (higher_p) next_n = lower;
-      else next_p = lower;
+      next_p = first ? higher : lower;
+      next_n = first ? lower : higher;
     end
   end
 
@@ -136,8 +141,8 @@ module sar_ctrl (
     end
   end
 
-  // The bottom plates reach their track levels at the falling edge inside cycle 15, so
-  // that the whole return through VCM is drawn within the conversion that caused it.
+  // The second step of the return, VCM to VREF, is taken at the falling edge inside cycle 15,
+  // so that it settles before SAMPLE rises and is drawn within the conversion that caused it.
   logic return_to_track;
 
   always_ff @(negedge CLK or negedge RST_N)
