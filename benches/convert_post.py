@@ -15,6 +15,7 @@ CU_WINDOW = (40e-9, 110e-9)
 CU_SLOPE = 1.0 / 100e-9
 DECISION_LEAD = 2e-9
 ALPHA_LEAD = 3e-9
+SAMPLE_LEAD = 1e-9
 RETURN_CYCLE = 15
 CPU_LINE = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$", re.MULTILINE)
 
@@ -223,7 +224,8 @@ def analyse(table):
         # floating top plates over the hold phase, and the sampled error against the input
         low_p, high_p = extremes(time, topp, fall, stop)
         low_n, high_n = extremes(time, topn, fall, stop)
-        held = value_at(time, topp, fall) - value_at(time, topn, fall)
+        # read 1 ns ahead of the fall of SAMPLE, so that the switch's charge injection is left out
+        held = value_at(time, topp, fall - SAMPLE_LEAD) - value_at(time, topn, fall - SAMPLE_LEAD)
 
         results.append({
             "input": (inp - inn) / level,
@@ -236,7 +238,9 @@ def analyse(table):
             / (cu * level**2),
             "top_low": min(low_p, low_n),
             "top_high": max(high_p, high_n),
-            "sample_error_lsb": (held - (inp - inn)) / (2 * level / FULL_CODE),
+            "sample_error_lsb": (held - (value_at(time, column(table, "v(inp_src)"), fall - SAMPLE_LEAD)
+                                         - value_at(time, column(table, "v(inn_src)"), fall - SAMPLE_LEAD)))
+            / (2 * level / FULL_CODE),
         })
 
     measured = results[SETTLING_CONVERSIONS:]
