@@ -16,6 +16,7 @@ CU_SLOPE = 1.0 / 100e-9
 DECISION_LEAD = 2e-9
 ALPHA_LEAD = 3e-9
 SAMPLE_LEAD = 1e-9
+SETTLED_LEAD = 2e-9
 RETURN_CYCLE = 15
 CPU_LINE = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$", re.MULTILINE)
 
@@ -221,9 +222,12 @@ def analyse(table):
             "return": charge(time, vref_current, back, stop, positive_only=True) * scale,
         }
 
-        # floating top plates over the hold phase, and the sampled error against the input
+        # floating top plates over the hold phase, every point and 2 ns ahead of each clock edge,
+        # and the sampled error against the input
         low_p, high_p = extremes(time, topp, fall, stop)
         low_n, high_n = extremes(time, topn, fall, stop)
+        ends = [start + half * period / 2 - SETTLED_LEAD for half in range(2 * SAMPLE_CYCLES + 1, 2 * CYCLES + 1)]
+        settled = [value_at(time, plate, end) for end in ends for plate in (topp, topn)]
         # read 1 ns ahead of the fall of SAMPLE, so that the switch's charge injection is left out
         held = value_at(time, topp, fall - SAMPLE_LEAD) - value_at(time, topn, fall - SAMPLE_LEAD)
 
@@ -238,6 +242,8 @@ def analyse(table):
             / (cu * level**2),
             "top_low": min(low_p, low_n),
             "top_high": max(high_p, high_n),
+            "top_settled_low": min(settled),
+            "top_settled_high": max(settled),
             "sample_error_lsb": (held - (value_at(time, column(table, "v(inp_src)"), fall - SAMPLE_LEAD)
                                          - value_at(time, column(table, "v(inn_src)"), fall - SAMPLE_LEAD)))
             / (2 * level / FULL_CODE),
@@ -287,6 +293,8 @@ def report(summary):
         f"error_lsb = {abs(summary['worst_residual']):.3f}",
         f"top_low = {min(r['top_low'] for r in conversions):.4f}",
         f"top_high = {max(r['top_high'] for r in conversions):.4f}",
+        f"top_settled_low = {min(r['top_settled_low'] for r in conversions):.4f}",
+        f"top_settled_high = {max(r['top_settled_high'] for r in conversions):.4f}",
         f"sample_error_lsb = {max(abs(r['sample_error_lsb']) for r in conversions):.4f}",
     ]
     if "cpu_s" in summary:

@@ -23,7 +23,7 @@ def synthetic(inputs, codes, alpha=1.0, vref_pulse=(1e-3, 20e-9), vref_return=0.
 
     draws adds VREF current triangles of 20 ns, as (cycle, peak), 2 ns into that cycle of every
     conversion; offset is added to the top-plate difference throughout; glitches holds a top plate
-    at a level over the first half of cycle 10, as (conversion, plate, level) with conversion 1
+    at a level over the first 12.5 ns of cycle 10, as (conversion, plate, level) with conversion 1
     the first measured one.
     """
     inputs = [inputs[0]] + list(inputs)
@@ -76,7 +76,7 @@ def synthetic(inputs, codes, alpha=1.0, vref_pulse=(1e-3, 20e-9), vref_return=0.
             "i(vcu)": -ramp,
         }
         for conversion, plate, level in glitches:
-            if frame == conversion and t >= START and 10 <= cycle < 10.5:
+            if frame == conversion and t >= START and 10 <= cycle < 10.2:
                 row[f"v(xcore.top{plate})"] = level
         for bit in range(10):
             row[f"v(dout{bit})"] = VDD * ((shown >> bit) & 1)
@@ -224,6 +224,25 @@ class TopPlateTest(unittest.TestCase):
             lines = post.report(summary)
             self.assertIn("top_low = -0.3000", lines)
             self.assertIn("top_high = 1.2500", lines)
+
+    def test_glitch_between_edges_is_not_settled(self):
+        for first, last in ((-0.3, -0.2), (-0.2, -0.3)):
+            glitches = ((2, "n", first), (6, "p", last), (4, "p", 1.25))
+            summary = post.analyse(synthetic(INPUTS, LINE, alpha=0.98, glitches=glitches))
+            plain = post.analyse(synthetic(INPUTS, LINE, alpha=0.98))
+            for glitched, result in zip(summary["conversions"], plain["conversions"]):
+                self.assertAlmostEqual(glitched["top_settled_low"], result["top_settled_low"], places=6)
+                self.assertAlmostEqual(glitched["top_settled_high"], result["top_settled_high"], places=6)
+
+    def test_settled_range_holds_the_last_step(self):
+        summary = post.analyse(synthetic(INPUTS, LINE, alpha=0.98))
+        for x, result in zip(INPUTS, summary["conversions"]):
+            swing = max(abs(x), abs(x - 0.49))
+            self.assertAlmostEqual(result["top_settled_low"], VCM - 0.5 * swing * VREF, delta=1e-4)
+            self.assertAlmostEqual(result["top_settled_high"], VCM + 0.5 * swing * VREF, delta=1e-4)
+        lines = post.report(summary)
+        self.assertIn("top_settled_low = -0.1450", lines)
+        self.assertIn("top_settled_high = 1.1450", lines)
 
     def test_plain_hold_stays_inside_the_differences(self):
         summary = post.analyse(synthetic(INPUTS, LINE, alpha=0.98))
