@@ -64,7 +64,7 @@ module sar_ctrl (
           if (DECP) next_p[index] = LEVEL_VSS;
           else next_n[index] = LEVEL_VSS;
 
-      // bits equal: the lower side's M half to VCM; bits differ: the higher side's L half back to VCM
+      // the lower side's M half to VCM if the bits are equal, else the higher side's L half back to VCM
       4'd6:
         for (int index = 0; index < HALF; index++)
           if (raise) lower[index] = LEVEL_VCM;
@@ -76,7 +76,7 @@ module sar_ctrl (
         else if (raise) lower[group] = LEVEL_VCM;
         else lower[group + HALF] = LEVEL_VCM;
 
-      // return to track, first step: VSS-bound groups to VSS, VREF-bound groups away from VREF to VCM
+      // first step of the return, VSS-bound groups to VSS and VREF-bound groups off VREF to VCM
       4'd14:
         for (int index = 0; index < 16; index++)
           if (index < HALF) begin
