@@ -32,10 +32,14 @@ tran 0.1n 1.6u
 
 * one LSB at the top plates, 2*alpha*VREF/1024 = 1.883 mV: VREF = 1.0 V at every corner and
 * alpha = 128Cu/(128Cu + Cp) = 0.964 with Cu = 6.32 fF (tt) and Cp at its 30 fF budget
+* the time to settle within 0.1 LSB is the margin against the 28.1 ns half cycle at 45 % and
+* 55 % duty, less the logic delay
 let lsb = 1.883m
 let worst = 0
+let slowest = 0
 let k = 1
 while k < 8
+  let edge = k * 200n
   let check = k * 200n + 26n
   let settled = k * 200n + 199n
   meas tran v_check find v(top) at=$&check
@@ -44,9 +48,16 @@ while k < 8
   if error > worst
     let worst = error
   end
+  let away = abs(v(top) - v_settled) / lsb
+  meas tran t_within when away=0.1 fall=last from=$&edge to=$&settled
+  let taken = (t_within - edge) / 1n
+  if taken > slowest
+    let slowest = taken
+  end
   let k = k + 1
 end
 echo "settle_lsb = $&worst"
+echo "settle_time_ns = $&slowest"
 
 * vref charge of one rise to VREF and one fall from it, positive current only
 let iref = -i(vvref)
