@@ -1,6 +1,6 @@
 .subckt driver3 UP DN OUT VREF VCM VDD VSS
 
-* UP and DN both high is never driven. the two requests then race and one path wins.
+* UP and DN are never both high, which would set the vref and vss requests racing.
 
 * interlock
 * each path waits for the switch gates of the other two to cross off, sensed on the gates
@@ -25,7 +25,7 @@ XMPN2 NB GP VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48
 XMPN3 NB DN VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
 * vcm request, GMN = not(UP or DN or GN or GPB)
-* 1.2u pmos for the four-high stack, which charges the 2u vcm gate in about 1 ns at ss_cold
+* 1.2u pmos for the four-high stack, since it charges the 2u vcm gate and the GMP inverter
 XMPM1 GMN GPB m1 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMPM2 m1 GN m2 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMPM3 m2 DN m3 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
@@ -36,7 +36,7 @@ XMNM3 GMN DN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.2
 XMNM4 GMN UP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * gate inverters
-* minimum logic, every gate node in the cell stays under about 10 fF
+* minimum size, each drives at most three inputs
 XMNNG GN NB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMPNG GN NB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMNNS GNB GN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
