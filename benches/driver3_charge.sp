@@ -42,7 +42,6 @@ let group = 32 * cu
 * the group's own capacitance takes when the edge ends at VREF
 let iref = -i(vvref)
 let ipos = (iref + abs(iref)) / 2
-let names = 0
 let worst = 0
 let k = 1
 while k < 7
