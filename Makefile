@@ -3,7 +3,7 @@ CORNERS := tt ss ff
 
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all cells gds gmid logic test convert png clean
+.PHONY: all cells gds gmid logic test convert mismatch png clean
 
 all: cells gds gmid logic
 
@@ -44,6 +44,16 @@ test:
 
 convert: all
 	signoff sim signoff/falsar.toml convert --corner tt --at fast=1
+
+# two mismatch samples a seed, each seed in its own run folder
+MISMATCH_SEEDS ?= 2 3 4
+MISMATCH_JOBS ?= 4
+
+mismatch: all
+	status=0; for seed in $(MISMATCH_SEEDS); do \
+		signoff sim signoff/falsar.toml convert --corner tt --at fast=1 --samples 2 --seed $$seed \
+			-j $(MISMATCH_JOBS) --out build/mismatch/seed_$$seed || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

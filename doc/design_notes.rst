@@ -1,10 +1,10 @@
 Design notes
 ============
 
-Each failure met while the first cut was designed, with its cause and fix. Figures name the
-run folder that produced them, under ``build/`` of the working tree that ran them (run folders
-are not committed). Every simulated figure here comes from the schematic netlists: no layout is
-extracted and the model is not built yet.
+Each failure met while the converter was designed, with its cause and fix, and each recorded
+attempt on a budget. Figures name the run folder that produced them, under ``build/`` of the
+working tree that ran them (run folders are not committed). A figure comes from the schematic
+netlists unless it says that it comes from the extracted array. The model is not built yet.
 
 Array series pairs fail the operating point
 -------------------------------------------
@@ -227,3 +227,360 @@ recharges both L halves (64 C a side) from VCM to VREF, which is 64 C·VREF² on
 capacitors, and the bottom-plate parasitics of the array and drivers add the rest. The limit
 cannot be met while the track state holds the L halves at VREF. The reference_energy row stays
 pending until the model is built, and the track state is a question for the plan.
+
+Return to track in two steps
+----------------------------
+
+The first cut moved every group to VCM at the end of cycle 14 and then to its track level, so
+each L half at VREF went VREF to VCM to VREF in every conversion. sar_ctrl now moves only the
+groups away from their track level. At the edge that starts cycle 15 every M-half group goes to
+VSS and every L-half group that is not at VREF goes to VCM. At the falling edge inside cycle 15
+the L-half groups go to VREF. The differing-bits branch changed in the same step: its cycle 3
+returns the higher side's L half from VSS to VCM, and its later lowering steps take the lower
+side's L groups from VREF to VCM.
+
+An Icarus testbench kept outside the repository drove sar_ctrl itself with an ideal comparator
+and ideal capacitors (Cp of 3.6 C, charge conserved on both floating top plates, returned
+charge not credited) over all 1024 codes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - first cut
+     - two-step return and new branch
+   * - mean VREF energy a conversion
+     - 70.64 C·VREF²
+     - 39.46 C·VREF²
+   * - mean of the bit cycles
+     - 6.64 C·VREF²
+     - 8.57 C·VREF²
+   * - the eight test inputs
+     - 73.94 79.13 64.00 64.00 64.00 64.00 78.98 73.94
+     - 52.76 38.74 33.54 37.81 37.81 32.79 41.99 52.76
+   * - codes reached, code errors
+     - 1024, 0
+     - 1024, 0
+   * - comparator common mode
+     - 0.015 to 0.500 V
+     - 0.257 to 0.500 V
+   * - settled top plates
+     - 0.014 to 0.986 V
+     - 0.014 to 0.986 V
+   * - driver moves while SAMPLE is high
+     - 0
+     - 0
+
+Reference energy attempts
+-------------------------
+
+The VREF energy of each conversion is now printed by cycle group (cycles 0 to 4, 5 to 14 and
+15). Three transistor attempts have been recorded on the reference energy. The first cut is
+the first (see above). The second changed only driver3 (below). The third is the two-step return
+with the new branch on the 32-device driver3. Fast range at tt, C·VREF², schematic array:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt, cycles
+     - -0.90
+     - -0.60
+     - -0.25
+     - -0.004
+     - +0.004
+     - +0.30
+     - +0.65
+     - +0.90
+   * - 1, cycle 15
+     - 76.5
+     - 76.5
+     - 76.6
+     - 76.6
+     - 76.6
+     - 76.6
+     - 76.5
+     - 76.5
+   * - 1, whole
+     - 106.7
+     - 109.4
+     - 81.5
+     - 79.3
+     - 78.2
+     - 80.4
+     - 111.1
+     - 108.9
+   * - 2, whole
+     - 105.8
+     - 109.0
+     - 81.3
+     - 79.1
+     - 78.0
+     - 80.1
+     - 109.8
+     - 108.0
+   * - 3, cycles 0 to 4
+     - 0.5
+     - 2.8
+     - 3.5
+     - 1.4
+     - 0.3
+     - 2.4
+     - 3.8
+     - 2.7
+   * - 3, cycles 5 to 14
+     - 29.4
+     - 29.8
+     - 11.4
+     - 8.5
+     - 8.5
+     - 10.4
+     - 30.5
+     - 29.4
+   * - 3, cycle 15
+     - 49.5
+     - 30.8
+     - 38.9
+     - 43.6
+     - 43.6
+     - 36.9
+     - 33.9
+     - 49.5
+   * - 3, whole
+     - 79.4
+     - 63.4
+     - 53.8
+     - 53.5
+     - 52.4
+     - 49.7
+     - 68.2
+     - 81.6
+
+The means are 94.4, 94.0 and 62.7 C·VREF² (runs ``build/runs/base_tt_f1``, ``drv_tt_f1`` and
+``fin_tt_f1``). The low-power range gives the same figures within 0.7 C·VREF² (``base_tt_f0``,
+``drv_tt_f0``, ``fin_tt_f0``, mean 62.7 for the third attempt). Cycle 15 now draws 6.7 to
+11 C·VREF² more than the ideal count at every input (ideal 42.8 23.6 28.5 32.6 32.6 28.6 27.0
+42.8 for that cycle alone). Near zero input the bit cycles rise from 1.3 to 8.5 C·VREF²
+against 5.2 ideal, because the lower side's L half now stays at VREF through the differing-bits
+branch and every comparator reset draws from VREF through it. At ±0.90 the bit cycles still draw
+about 29.5 against 9.9 ideal, which is the comparator's kickback (see below). The ideal scheme
+needs 39.5 C·VREF², and the higher side's L half alone costs at least 16.4, so the 16 C·VREF²
+limit stays out of reach by analysis. reference_energy stays pending until the model exists.
+
+Leaner driver3
+--------------
+
+driver3 had 44 devices, and 32 copies held three quarters of the converter's transistors. It
+now has 32. The four input inverters are gone, and each path has one request gate that waits for
+the other two switches' gates to cross off, sensed on the gates themselves or on an inverter
+behind them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - path
+     - gate
+     - inputs
+   * - VREF
+     - NAND3 driving GP
+     - UP, GNB, GMP
+   * - VSS
+     - NAND3 and inverter to GN
+     - DN, GP, GMP
+   * - VCM
+     - NOR4 to GMN, inverter to GMP
+     - UP, DN, GN, GPB
+
+The interlock covers all six transitions. VSS to VREF is not used by the sequence, but an
+asynchronous reset in the middle of a conversion takes an L-half group straight there. UP and DN
+both high is never driven and was not simulated. driver3_settle stays at 5.3e-5 LSB at ss_cold
+and driver3_gap falls from 0.067 to 0.044 ns at ff_cold (runs ``build/runs/drv_c_settle_ss_cold``
+and ``drv_c_overlap_ff_cold``). The slowest transition settles within 0.1 LSB in 11.75 ns at
+ss_cold (``settle_time_ss_cold``), so both clock duty limits (28.1 ns half cycles at 16 MHz) leave
+more than 16 ns.
+
+CPU time of the convert transient at tt, now printed as ``convert.cpu_s`` (ngspice's total
+analysis time). These runs shared the machine with up to five others, so they compare with each
+other and not with the 11.0 minutes recorded earlier on a quieter machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - design
+     - fast range
+     - low-power range
+     - runs
+   * - first cut
+     - 17.3 min
+     - 18.4 min
+     - ``base_tt_f1``, ``base_tt_f0``
+   * - 32-device driver3
+     - 13.2 min
+     - 13.6 min
+     - ``drv_tt_f1``, ``drv_tt_f0``
+   * - 32-device driver3 and new sequence
+     - 12.7 min
+     - 13.7 min
+     - ``fin_tt_f1``, ``fin_tt_f0``
+   * - the same, lighter load
+     - 9.6 min
+     - 10.3 min
+     - ``head_tt_f1``, ``head_tt_f0``
+
+The driver cuts the CPU time by a quarter. The 5-minute budget is still missed, and no further
+cut of driver3 keeps its interlock. The 64 kit buffers of the harness (256 transistors) and the
+comparator are the next largest shares. convert_run_time stays pending.
+
+Driver charge
+-------------
+
+``driver3_charge`` steps one driver through VSS, VCM, VREF, VCM, VSS, VREF and VSS with a
+32-unit group on a side's top plate, and subtracts the group's own charge from the positive VREF
+charge of each edge. Only the transitions that end at VREF draw more than 0.04 fC:
+
+.. list-table::
+   :header-rows: 1
+
+   * - fC
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - VCM to VREF
+     - 3.59
+     - 3.31
+     - 3.23
+     - 3.97
+     - 4.06
+   * - VSS to VREF
+     - 4.67
+     - 4.67
+     - 4.60
+     - 4.77
+     - 4.91
+
+Runs ``build/runs/charge_fin_tt`` and ``charge_fin_<corner>``. The extra charge is 0.74 to 0.86
+Cu·VREF a rise, a model parameter.
+
+Top plates below VSS at the return
+----------------------------------
+
+At the ±0.90 inputs one top plate dips below VSS for about 1 ns at the edge that starts cycle
+15: -75 mV at ff_cold, -56 mV at tt and -18 mV at ss_hot (runs ``fin_<corner>_f1``). The lower
+side's M half falls to VSS there while its L half holds at VREF through 0.5 µm switches, which
+the array pulls down and which refill from VREF. The first cut dipped to -0.28 V at the same
+edge. The dip comes after the last decision and far below junction turn-on, and sampling still
+settles within 0.023 LSB of the source (``sample_error_lsb`` at ss_cold), so no mend was made.
+Read 2 ns ahead of every clock edge of the hold phase, the top plates stay between 0.016 and
+0.972 V at every corner in both ranges. The mechanism was not isolated in a block run.
+
+Leakage in the low-power range at ff_hot
+----------------------------------------
+
+At ff_hot in the low-power range the mean VREF energy is 81.2 C·VREF² against 69.5 in the fast
+range, and VCM draws 116 to 127 against 32 to 42 (runs ``fin_ff_hot_f0`` and ``fin_ff_hot_f1``).
+The excess grows with the conversion time, which points to off-state leakage of the driver
+switches over the 10 µs conversion. It was not isolated in a block run, and the model will need
+a leakage term there.
+
+Convert post script
+-------------------
+
+Two figures failed their first test. The first sampled-error figure was read at the fall of
+SAMPLE and showed up to 1.3 LSB in proportion to the input, which is the transmission gate's
+charge injection as it opens, not settling. It is now read 1 ns earlier. The first test of the
+settled top-plate range used a glitch half a cycle long, which covered the readout 2 ns ahead of
+the next edge. The test glitch now lasts 12.5 ns, as a real switching transient does.
+
+Drawn array
+-----------
+
+``tools/draw_cdac.py`` draws the 268 units at a 3.41 µm pitch in 16 columns by 17 rows, inside
+a ring of 70 dummy units on a Metal5 VSS frame with two substrate ties (111.26 µm by 81.42 µm).
+The P side takes the outer columns and the N side the centre columns. Each column has a
+TopMetal1 strip over its units, and each bottom plate drops through a Via4 onto a Metal4 track
+that runs under the plates to Metal3 trunks at the sides. Every binary group from 16 to 2 is
+placed on point-symmetric slot pairs. The groups of 32 sit 3.0 to 3.4 µm off centre and the series
+pairs about 26 µm off, as the next sections explain. ``signoff run signoff/cdac_array.toml`` passes
+DRC (0 errors), LVS and the group_ratio row (0.063 to 0.075 units at the five corners) in 15 s
+(run ``build/runs/lay_signoff5``).
+
+Two departures from the plan were made on purpose. No separate VSS shield line is drawn. The
+Metal5 plates lie between the TopMetal1 strips and the Metal4 tracks, and a VSS line in or under
+the slits added 3 to 5 fF a side of top-plate parasitic. The series pairs sit as two adjacent
+units at a column end, so that the middle node reaches the upper unit on a short Metal5 bar.
+Placed point-symmetrically, the middle nodes had to cross the array and coupled about 13 fF to
+other nets, and each pair came out at 0.245 units instead of 0.5.
+
+Failures met while drawing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - failure
+     - cause
+     - fix
+   * - DRC M3.d, 20 errors
+     - trunks of nets with one track were 0.29 µm long
+     - trunks of at least 0.6 µm plus via margins
+   * - DRC M1.c1 at the substrate ties
+     - 5 by 5 contacts flush with the Metal1 edge
+     - 4 by 4 contacts with 0.18 µm enclosure
+   * - row 0 needed more than eight tracks
+     - pair and middle-node points crowded the end rows
+     - points split by half to the nearer trunk side, one join track a net
+   * - pairs at 0.245 units
+     - middle nodes routed through tracks and trunks
+     - pairs on adjacent slots, middle node on Metal5 beside the unit
+   * - every coupling went to a floating node
+     - no substrate tie, so Magic left the substrate floating in the subcircuit
+     - ptap stacks to the VSS frame
+   * - a group of 32 at +0.3 units
+     - the floating middle nodes couple about 1.6 fF each to neighbouring plates of one group
+     - the plates beside each middle node spread over eight groups
+
+Extracted unit and the Cp definition
+------------------------------------
+
+The extracted unit is 6.63 fF against the model's 6.32 fF at tt, because each strip couples
+about 0.29 fF to its own unit's plate margin. That capacitance is switched with the unit, so
+``cdac_cp`` now takes the top-plate parasitic as the top plate's total capacitance less the
+switched capacitance of its groups, and α as the switched share. On the schematic both
+definitions agree (809.0 fF switched, 128 × 6.32 fF). Counting the strip coupling as parasitic
+would read about 40 fF higher.
+
+Top-plate parasitic of the extracted array
+------------------------------------------
+
+On the extracted array the P side misses the 30 fF budget at every corner. Three attempts were
+recorded (``cdac_cp`` at tt unless stated):
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - P side
+     - N side
+     - run
+   * - 1, pairs point-symmetric, middle nodes in the tracks
+     - 28.62 fF
+     - 39.70 fF
+     - ``build/runs/lay_cp_tt`` (folder reused by attempt 2)
+   * - 2, pairs on adjacent slots at the column ends
+     - 38.16 fF
+     - 26.96 fF
+     - ``build/runs/lay_cp_tt2``
+   * - 3, ring rows moved from 6.7 to 10 µm off the last unit rows
+     - 35.69 to 35.99 fF
+     - 25.71 to 25.88 fF
+     - ``build/runs/lay_cp3_<corner>``, five corners
+
+The schematic without wire loads gives 17.91 and 18.00 fF (``lay_cp_schem_tt``), and the array
+alone adds 19.2 fF on the P side and 11.3 fF on the N side. Every P strip that faces a gap or the
+ring instead of another plate of its own side loses 0.9 to 1.5 fF to the substrate and VSS, the
+66 µm TOPP bar costs about 5 fF, the P to N coupling across the two boundary gaps 2.4 fF and
+the strip ends about 0.3 fF each. Widening or closing the gaps from 0 to 10 µm moves that
+coupling between the other side, VSS and the substrate without reducing it. A placement that
+meets the budget needs the outer side's strips to end on its own plates with no long join, for
+example the P side as a ring of row strips around a centre N block. top_plate_parasitic stays
+pending with 35.99 fF (ss_hot) as its best figure on the extracted array.

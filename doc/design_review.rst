@@ -91,3 +91,22 @@ netlists (no layout is extracted and the model is not built yet).
        12 LSB of the ideal line, in both ranges at every corner.
      - convert_gain and convert_offset rows; post-script tests with a stuck, a half-gain and a
        reversed record; comparator_delay_low row (narrow tail, ss_cold)
+
+Second round
+------------
+
+The plan was reviewed again after the first transistor cut converted at every corner. One
+reviewer with no part in the plan read the specification, the changed plan, the first round and
+the locked rows, and worked cases by hand and in short scripts. Its ideal counts reproduce the
+plan's (70.6, 42.9 and 39.1 C·VREF² a conversion, 6.64 for the bit cycles). R16 was found in the
+reading of the convert record rather than by the reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
