@@ -43,53 +43,72 @@ set stop = $&value
 let value = v(vdd) / 2
 set half = $&value
 
-* the threshold is bracketed by -30 mV and +30 mV, then bisected ten times to
-* 0.06 mV. a sample with no transition inside the bracket prints 1000 LSB, so
-* the row fails. control variables are set, not let, to survive each reset
-set low = -30m
-set high = 30m
-set found = 1
+* at each common mode the threshold is bracketed by -30 mV and +30 mV, then bisected
+* ten times to 0.06 mV. a common mode with no transition inside the bracket prints
+* 1000 LSB, so the row fails. control variables are set, not let, to survive each reset
+set worst = 0
+set index = 0
+foreach cm 0.0 0.25 0.5
+  alterparam cmode = $cm
+  set low = -30m
+  set high = 30m
+  set found = 1
 
-alterparam vdiff = $low
-reset
-tran 0.2n $stop
-let vout = v(outp)[length(v(outp)) - 1]
-if vout > $half
-  set found = 0
-end
-
-alterparam vdiff = $high
-reset
-tran 0.2n $stop
-let vout = v(outp)[length(v(outp)) - 1]
-if vout < $half
-  set found = 0
-end
-
-set step = 0
-while $step < 10
-  let value = ($low + $high) / 2
-  set middle = $&value
-  alterparam vdiff = $middle
+  alterparam vdiff = $low
   reset
   tran 0.2n $stop
   let vout = v(outp)[length(v(outp)) - 1]
   if vout > $half
-    set high = $middle
-  else
-    set low = $middle
+    set found = 0
   end
-  let value = $step + 1
-  set step = $&value
+
+  alterparam vdiff = $high
+  reset
+  tran 0.2n $stop
+  let vout = v(outp)[length(v(outp)) - 1]
+  if vout < $half
+    set found = 0
+  end
+
+  set step = 0
+  while $step < 10
+    let value = ($low + $high) / 2
+    set middle = $&value
+    alterparam vdiff = $middle
+    reset
+    tran 0.2n $stop
+    let vout = v(outp)[length(v(outp)) - 1]
+    if vout > $half
+      set high = $middle
+    else
+      set low = $middle
+    end
+    let value = $step + 1
+    set step = $&value
+  end
+
+  * one LSB at the top plates, 2*alpha*VREF/1024 = 1.883 mV: VREF = 1.0 V at every corner and
+  * alpha = 128Cu/(128Cu + Cp) = 0.964 with Cu = 6.32 fF (tt) and Cp at its 30 fF budget
+  let offset = ($low + $high) / 2 / 1.883m
+  if $found = 0
+    let offset = 1000
+  end
+  set offset_$index = $&offset
+  echo "common mode $cm V: offset $&offset LSB"
+  if abs(offset) > abs($worst)
+    set worst = $&offset
+  end
+  let value = $index + 1
+  set index = $&value
 end
 
-* one LSB at the top plates, 2*alpha*VREF/1024 = 1.883 mV: VREF = 1.0 V at every corner and
-* alpha = 128Cu/(128Cu + Cp) = 0.964 with Cu = 6.32 fF (tt) and Cp at its 30 fF budget
-let offset = ($low + $high) / 2 / 1.883m
-if $found = 0
-  let offset = 1000
-end
-echo "offset_lsb = $&offset"
+* worst of the three by magnitude, sign kept; change from 0.5 V to 0 V
+let change = $offset_0 - $offset_2
+echo "offset_cm0_lsb = $offset_0"
+echo "offset_cm250_lsb = $offset_1"
+echo "offset_cm500_lsb = $offset_2"
+echo "offset_change_lsb = $&change"
+echo "offset_lsb = $worst"
 .endc
 
 .end
