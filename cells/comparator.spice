@@ -11,11 +11,15 @@ XMTN LEGS CLKB VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28
 XMTW LEGS WIDEB VDD VDD sg13_lv_pmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * tail cut
-* the tail opens once either latch node has flipped. the pair's sources and drains then
-* stop short of VDD, which takes about 40 % off the kick of its channel charge onto the
-* top plates. 6u costs 0.7 ns of decision time at 0.55 V common mode and ss_cold
-XMCUT TAIL DONE LEGS VDD sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* in the fast range the tail opens once either latch node has flipped. the pair's sources
+* and drains then stop short of VDD, which takes about 40 % off the kick of its channel
+* charge onto the top plates. 6u costs 0.7 ns of decision time at 0.55 V common mode and
+* ss_cold. the cut is held off in the low-power range: there the nodes share their charge
+* at mid-rail after the cut, and the latch inverters then draw crowbar current for the
+* rest of the 300 ns evaluation
+XMCUT TAIL CUT LEGS VDD sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XDONE DONE DPB DNB VDD VSS sg13g2_nand2_1
+XCUTGATE CUT DONE FAST VDD VSS sg13g2_and2_1
 
 * input pair
 * 10u/0.2u: 3 sigma offset inside 12 LSB, gate load inside the 30 fF top-plate budget
