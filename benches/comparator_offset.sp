@@ -102,7 +102,7 @@ foreach cm 0.0 0.25 0.5
   set index = $&value
 end
 
-* worst of the three by magnitude, sign kept; change from 0.5 V to 0 V
+* worst of the three by magnitude with its sign, and the change from 0.5 V to 0 V
 let change = $offset_0 - $offset_2
 echo "offset_cm0_lsb = $offset_0"
 echo "offset_cm250_lsb = $offset_1"
