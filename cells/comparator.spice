@@ -19,7 +19,9 @@ XMTW LEGS WIDEB VDD VDD sg13_lv_pmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u p
 * rest of the 300 ns evaluation
 XMCUT TAIL CUT LEGS VDD sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XDONE DONE DPB DNB VDD VSS sg13g2_nand2_1
-XCUTGATE CUT DONE FAST VDD VSS sg13g2_and2_1
+* nand2 and inv rather than and2_1, whose operating point failed in cdac_cp at ss_cold
+XCUTGATE CUTB DONE FAST VDD VSS sg13g2_nand2_1
+XCUTINV CUT CUTB VDD VSS sg13g2_inv_1
 
 * input pair
 * 10u/0.2u: 3 sigma offset inside 12 LSB, gate load inside the 30 fF top-plate budget
