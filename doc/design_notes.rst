@@ -584,3 +584,235 @@ coupling between the other side, VSS and the substrate without reducing it. A pl
 meets the budget needs the outer side's strips to end on its own plates with no long join, for
 example the P side as a ring of row strips around a centre N block. top_plate_parasitic stays
 pending with 35.99 fF (ss_hot) as its best figure on the extracted array.
+
+Comparator kickback
+-------------------
+
+``comparator_kickback`` puts the comparator on the converter's top-plate load: the real tgates
+(sampled at 0.25 V common mode behind 500 Ω, then open), a 32-unit group a side on a real
+driver3, the other 96 units of each side on VSS, and the top-plate routing of the core. It
+integrates the positive VREF current over the reset and evaluation half cycles of one comparison
+with both groups at VREF, and bisects the decision threshold with both groups at VREF and with
+the N group at VSS or VCM.
+
+Both mechanisms of the first cut's record are confirmed. Every reset draws what the evaluation
+before it returned, and the drawn charge follows the top-plate common-mode step times Cu for
+each unit held at VREF (tt: 19.1 mV × 6.32 fF × 64 = 7.73 fC against 7.89 fC measured). With one
+side's group on VSS or VCM and the other's on VREF the threshold moves by -0.23 to -0.51 LSB,
+while both sides alike give a shift within one bisection step of zero. The group behind the
+0.5 µm VREF PMOS is pushed up by 7 mV, the one behind the VSS NMOS by 2.5 mV, so the top plates
+differ by about 1.2 mV when the latch decides (tt). First cut, fast range:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - kick
+     - charge a comparison
+     - threshold shift
+   * - tt
+     - 19.10 mV
+     - 7.886 fC (1.248 C·VREF²)
+     - -0.332 LSB
+   * - ss_hot
+     - 13.85 mV
+     - 6.275 fC (0.907)
+     - -0.228 LSB
+   * - ss_cold
+     - 12.65 mV
+     - 5.724 fC (0.827)
+     - -0.275 LSB
+   * - ff_cold
+     - 25.87 mV
+     - 9.659 fC (1.689)
+     - -0.513 LSB
+   * - ff_hot
+     - 27.17 mV
+     - 10.238 fC (1.789)
+     - -0.441 LSB
+
+Runs ``build/runs/kick_probe`` (tt) and ``kick_base``. The worst shift, at ff_cold, is the corner
+of the +0.30 conversion that gave 672 instead of 670.
+
+The kick is the input pair's channel charge, which forms as TAIL, XP and XN rise during
+evaluation, and most of it builds after the latch has flipped (tt: 17.5 of 22.4 mV). A
+compensating device that holds a channel in reset would add its whole gate to Cp, so the three
+attempts stop the tail once either latch node has flipped (DONE, the NAND of the latch
+inverters' outputs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - charge tt
+     - charge ff_cold
+     - noise ss_hot
+     - offset tt, 3σ
+     - delay ss_cold
+   * - 1, PMOS 6 µm by 0.13 µm in series between the legs and TAIL
+     - 4.590 fC
+     - 5.500 fC
+     - 0.129 LSB
+     - -9.44 to 9.64 LSB
+     - 9.46 ns
+   * - 2, each leg's gate also takes DONE
+     - 5.959 fC
+     - 7.266 fC
+     - 0.129 LSB
+     - not run
+     - 9.06 ns
+   * - 3, PMOS header 12 µm by 0.13 µm above the legs
+     - 5.462 fC
+     - not run
+     - not run
+     - not run
+     - 9.13 ns
+
+Attempt 1 is kept, with the cut confined to the fast range (below). It takes 38 to 42% off the
+charge of a comparison and costs 0.76 ns of decision time at ss_cold and 0.55 V common mode,
+because the series device takes headroom from a pair that has almost none there. No attempt
+moves the threshold shift, since the part of the kick that forms before the decision is
+unchanged. The kept design, fast range:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - charge a comparison
+     - worst threshold shift
+   * - tt
+     - 4.887 fC (0.773 C·VREF²)
+     - -0.332 LSB
+   * - ss_hot
+     - 3.997 fC (0.577)
+     - -0.223 LSB
+   * - ss_cold
+     - 3.996 fC (0.578)
+     - -0.290 LSB
+   * - ff_cold
+     - 5.799 fC (1.014)
+     - -0.524 LSB
+   * - ff_hot
+     - 5.951 fC (1.040)
+     - -0.425 LSB
+
+Runs ``b_kick`` and ``b_kick_rest``. Both figures are now project rows in the fast range
+(comparator_kickback at most 1.2 C·VREF², comparator_kick_threshold within ±0.75 LSB). The kept
+design gives 0.129 LSB of noise at ss_hot, 9.48 ns (fast) and 51.7 ns (low-power) at ss_cold, an
+offset of -6.27 to 7.20 LSB at 3σ of 30 samples at tt in the fast range, and 23.0 to 23.5 fF of
+schematic Cp. With main's sequence and driver at the time, convert at ff_cold in the fast range
+gave 671 for +0.30 and 0.894 LSB (run ``b_conv_ffc_f1``), and the bit cycles of +0.90 at tt drew
+23.6 C·VREF² against 29.7 before.
+
+Small inputs were run once on a scratch copy of comparator_speed (run ``build/runs/f3_small``).
+At 0.05 LSB every comparison decided the right way, in at most 9.95 ns at ss_cold and 2.73 ns at
+ff_hot. At 1 µV some comparisons kept the previous decision, which costs at most 0.0005 LSB.
+Whether DONE pulses exactly once in each evaluation at such inputs was not checked.
+
+Crowbar current in the low-power range
+--------------------------------------
+
+With the cut in both ranges, comparator_speed drew 1812 fJ a comparison in the low-power range at
+tt and 17652 fJ at ff_hot, against 276 and 690 fJ before (runs ``a1_speed_f0``,
+``x_cmp_speed``). The narrow leg decides slowly, so at the cut XP, XN and TAIL are only near
+0.65 V. The winning latch node shares their charge, sits near 0.6 V and holds the latch inverters
+in crowbar conduction for the rest of the 300 ns evaluation. The cut is now gated by FAST, so the
+low-power range works as the first cut did (175 to 771 fJ).
+
+The first gate for the cut was one sg13g2_and2_1, and the cdac_cp operating point failed at
+ss_cold with it. The gate is now a NAND2 and an inverter, which gives 23.00 fF there.
+
+Offset over common mode
+-----------------------
+
+``comparator_offset`` bisects each fixed-seed sample at 0, 0.25 and 0.5 V common mode, prints
+the three offsets and their change from 0.5 V to 0 V, and gives the row the one of largest
+magnitude. First cut at tt, 30 samples (run ``off_base``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - range
+     - σ at 0 V
+     - σ at 0.25 V
+     - σ at 0.5 V
+     - σ of the change
+     - row, 3σ
+   * - fast
+     - 3.05 LSB
+     - 1.23 LSB
+     - 0.96 LSB
+     - 2.49 LSB
+     - -9.73 to 8.54 LSB
+   * - low-power
+     - 1.76 LSB
+     - 0.85 LSB
+     - 0.83 LSB
+     - 1.35 LSB
+     - -5.74 to 4.95 LSB
+
+The worst common mode is 0 V in 28 of 30 samples (fast) and 24 of 30 (low-power), where the pair
+has the most overdrive and the least gain ahead of the latch. Where the converter compares
+(0.26 to 0.5 V) the sigma is 1.6 to 2.3 mV, inside the plan's 2.5 mV. The row now takes about
+51 CPU-minutes at tt, three times the single common mode. A print step of period/300 in place of
+0.2 ns was three times faster, but one sample stopped with "Timestep too small" at the clock
+buffer and others moved by up to 0.09 LSB (run ``off_step``), so 0.2 ns stays.
+
+Corner crossings
+----------------
+
+Each block's shortest bench was run once, outside CI, at ff with 1.08 V and 85 C and passives at
+wcs, and at ss with 1.32 V and -40 C and passives at bcs. The corners live in
+``crossings_blocks.toml`` and ``crossings_driver3.toml``, which include the sign-off
+configuration and are not under ``signoff/``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - ff, 1.08 V, 85 C
+     - ss, 1.32 V, -40 C
+     - budget
+   * - tgate_settle
+     - 0.0059 LSB
+     - 0.0037 LSB
+     - 0.25 LSB
+   * - tgate_droop
+     - 0.917 LSB, missed
+     - 0.084 LSB
+     - 0.25 LSB
+   * - cdac_cp (schematic array)
+     - 23.79 fF
+     - 22.75 fF
+     - 30 fF
+   * - comparator_speed, fast
+     - 4.21 ns
+     - 2.66 ns
+     - 10 ns
+   * - comparator_speed, low-power
+     - 29.5 ns
+     - 18.3 ns
+     - 250 ns
+   * - comparator_noise
+     - 0.136 LSB
+     - 0.105 LSB
+     - 0.3 LSB
+   * - driver3_settle
+     - 5.3e-5 LSB
+     - 2.7e-4 LSB
+     - 0.1 LSB
+   * - driver3_gap
+     - 0.069 ns
+     - 0.059 ns
+     - 0 ns
+
+Runs ``x_tgate``, ``bx_cdac``, ``bx_cmp_speed``, ``bx_cmp_noise`` (comparator, tgate and array
+tree) and ``cross_settle_*``, ``cross_overlap_*`` (driver3 tree). Only tgate_droop misses, as it
+does at ff_hot, and it stays pending with the same cause. At 45% and 55% clock duty at 16 MHz the
+fast-range decision takes 9.46 to 9.48 ns at ss_cold and at most 4.20 ns at the other corners and
+crossings (``comparator_speed_duty``, runs ``x_cmp_duty`` and ``bx_cmp_duty``). The locked deck
+cannot take the duty from ``--at``, because its own ``.param`` lines override the ones that
+signoff writes, so the duty runs use a copy of the deck. The whole converter at ss_cold in the
+fast range at 45% and 55% duty gave the codes of 50% (runs ``duty45_ss_cold_f1`` and
+``duty55_ss_cold_f1``, scratch copies of the deck and harness). cdac_cp was not rerun at the
+crossings on the extracted array.

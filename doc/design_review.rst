@@ -110,3 +110,171 @@ reading of the convert record rather than by the reviewer.
      - Severity
      - Fix, or reason for none
      - Covered by
+   * - R10
+     - Any input. The first cut moved every group to VCM at the end of cycle 14 and then to its
+       track level, so each L half at VREF went VREF to VCM to VREF: 76.5 C·VREF² in cycle 15
+       of every conversion, about 64 of it on ideal capacitors.
+     - high
+     - Only groups away from their track level move, through VCM where they rise to VREF. Ideal
+       mean 39.5 C·VREF² with R17's branch. reference_energy stays out of reach by analysis,
+       because the higher side's L half alone costs at least 16.4.
+     - sar_ctrl's ideal count (design notes): 39.46 mean. Convert at tt, schematic array: cycle
+       15 draws 30.8 to 49.7 C·VREF², mean whole conversion 62.7 (runs ``fin_tt_f1``,
+       ``fin_tt_f0``); reference_energy *pending* (model)
+   * - R11
+     - 16 MHz at 45% duty. A return in three steps needs three settling steps, but cycle 15 has
+       two edges 28.1 ns apart before SAMPLE rises, so the VREF step would land on the sampling
+       edge and be counted in the next conversion.
+     - high
+     - VSS-bound and VCM-bound moves together at the edge that starts cycle 15, the VREF step at
+       its falling edge.
+     - ideal count: no driver moves while SAMPLE is high; driver3 settles within 0.1 LSB in
+       11.75 ns at ss_cold (``settle_time_ss_cold``); convert at ss_cold at 45% and 55% duty
+       gives the codes of 50% (``duty45_ss_cold_f1``, ``duty55_ss_cold_f1``); logic bench
+       *pending*
+   * - R12
+     - +0.90 input. The bit cycles drew 29.7 C·VREF² against 9.9 ideal. Every comparator reset
+       drew about 1.7 C·VREF² and every evaluation returned it while any group sat at VREF:
+       common-mode kickback of the input pair onto the floating top plates.
+     - medium
+     - Kickback measured as VREF charge a comparison in a block bench and cut by opening the
+       tail once the latch has decided (fast range). Driver charge beyond the capacitors' own
+       measured the same way. Both are model parameters.
+     - comparator_kickback bench and rows; driver3_charge bench (0.74 to 0.86 Cu·VREF a rise
+       to VREF); energy_agreement *pending* (model)
+   * - R13
+     - CI with the model bench's own transient at five corners, mismatch seeds and the extracted
+       array: about 25 nine-conversion transients of 11.5 minutes.
+     - medium
+     - driver3 cut from 44 to 32 devices, which saves a quarter of the CPU time. One mismatch
+       row in CI, more seeds in ``make mismatch``. Each transient prints its CPU time.
+     - ``convert.cpu_s``; CI phase times; convert_run_time *pending* (9.6 and 10.3 minutes at tt
+       on the schematic array under light load, runs ``head_tt_f1``, ``head_tt_f0``)
+   * - R14
+     - Input near zero. The first comparison is made near 0.5 V common mode and the last ones
+       near 0.26 V, but comparator_offset measured at 0 V only.
+     - medium
+     - Each fixed-seed sample is measured at 0, 0.25 and 0.5 V, the row holds the worst, and
+       each sample's change from 0.5 V to 0 V is printed.
+     - comparator_offset row (both ranges)
+   * - R15
+     - The drawn array holds cap_cmim units, dummies and routing but no N+ area, so an own LU.b
+       measurement on it finds nothing.
+     - low
+     - LU.b is measured on test layouts with a known answer and on the routed logic block.
+     - own_rule_script *pending*
+   * - R16
+     - +0.30 at ff_cold, fast range: code 672 against 670, which set dc_error's worst 1.488 LSB.
+       The comparator decided 1 with the top plates settled at -0.43 mV, while its static offset
+       there is below 0.06 mV.
+     - medium
+     - The kickback bench confirms the mechanism: with one side's group on VSS or VCM and the
+       other's on VREF the decision threshold moves by 0.23 to 0.51 LSB, because the two driver
+       paths' on-resistances let the top plates follow the kick unequally.
+     - comparator_kick_threshold row; dc_error at ff_cold, fast range, 0.607 LSB on the schematic
+       array with the new sequence (``fin_ff_cold_f1``)
+   * - R17
+     - 1% unit sigma, both sides mismatched, 200 arrays: the paper's order gives 0.31 LSB
+       largest rms DNL at codes 511 and 512, against the 0.3 limit.
+     - high
+     - The differing-bits branch returns the higher side's L half from VSS to VCM in cycle 3 and
+       lowers with the lower side's L groups from VREF to VCM: DNL 0.17 and INL 0.19 on ideal
+       capacitors, comparator common mode 0.26 to 0.50 V.
+     - sar_ctrl's ideal count (every code reached, common mode 0.257 to 0.500 V); convert at every
+       corner in both ranges; dnl_rms and inl_rms *pending* (model)
+
+Third round, on the changed blocks and the drawn array
+------------------------------------------------------
+
+The plan was changed again where the blocks and the drawn array departed from it: the 32-device
+driver3, the comparator's tail cut in the fast range, two mismatch seeds of the whole converter
+in CI, and the drawn array's placement, routing and parasitics. One fresh reviewer read only the
+specification and the changed plan, and worked cases by hand and in short Python scripts with a
+behavioural model of the switching order (no circuit simulation). Its model reproduces the plan's
+figures with equal α on both sides (0.167 LSB rms DNL and 0.200 LSB rms INL over 200 arrays,
+60.95 dB ideal SNDR).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R18
+     - The two sides' α differ (P 0.956, N 0.969, from Cp of about 36 and 26 fF). From cycle 4
+       every step is made on the lower side with its own α, while the steps of cycles 2 and 3
+       carry the other side's, so each seam code is 1 + 128·Δα/α LSB wide. With no mismatch
+       codes 512 and 767 go missing and DNL reaches ±1.72 LSB. At 1% unit sigma the largest rms
+       DNL is 1.74 LSB and rms INL 0.51 LSB, and SNDR at -1 dBFS falls to 54.5 dB with 0.3 LSB
+       of comparator noise. No single α lets a model agree with the converter within 1 LSB.
+     - high
+     - F1_FIX
+     - F1_COVER
+   * - R19
+     - The array row bounds each group, not each half. Every L-half group at +0.075 units and
+       every M-half group at -0.075 units passes the 0.1-unit row but gives +2.25 LSB DNL at
+       codes 256 and 768, because the cycle-2 step weighs 4 LSB a unit.
+     - medium
+     - F2_FIX
+     - F2_COVER
+   * - R20
+     - DONE is the OR of the latch outputs, so it detects a level, not a decision. If both
+       outputs rise past the inverters' threshold before the latch resolves a 0.5 LSB input,
+       the tail opens early and the decision can come late or not at all.
+     - medium
+     - No change yet. A scratch copy of comparator_speed at 0.05 LSB decided every comparison
+       the right way within 9.95 ns at ss_cold and 2.73 ns at ff_hot. At 1 µV some comparisons
+       kept the previous decision, which costs at most 0.0005 LSB. A bench that counts DONE
+       pulses an evaluation is not built.
+     - run ``build/runs/f3_small``; comparator_delay_fast row with the cut in place (9.48 ns)
+   * - R21
+     - Two passing seeds bound the yield only at 22% with 95% confidence, and cover tt in the
+       fast range alone.
+     - medium
+     - The two seeds stay in CI as a regression check of the whole converter with mismatch. The
+       yield claim is the model's Monte Carlo over 200 arrays, and ``make mismatch`` runs more
+       seeds, whose results are recorded, failures too.
+     - convert_mismatch row; ``make mismatch``; model rows *pending*
+   * - R22
+     - The low-power range has no tail cut, so its kickback a comparison is about 1.67 times the
+       fast range's, and a model with one kickback parameter loses 12 points of the 20%
+       agreement margin in one range.
+     - low
+     - The model takes the kickback of each range, before and after the decision, from
+       comparator runs in that range.
+     - model *pending*
+   * - R23
+     - The extracted unit is 6.63 fF against 6.32 fF in the schematic, because each strip
+       couples to its own unit's plate margin, and the plan does not say which Cu normalises
+       the energy of an extracted run.
+     - low
+     - Cp is the top plate's capacitance less the switched capacitance of its groups, so α is
+       consistent. The convert bench still normalises by a schematic unit, so its energies on
+       the extracted array read about 5% high. The model will normalise by the switched unit
+       of the array it uses.
+     - cdac_cp; model *pending*
+   * - R24
+     - The plan's text on driver3 admits a reading in which the VREF PMOS conducts when it is
+       not requested.
+     - low
+     - The gate-level table is in the design notes (VREF gate straight from its NAND3, VCM
+       NMOS gate straight from the NOR4, inverters to the VSS gate and the VCM PMOS gate, and
+       sensing inverters behind the VREF and VSS gates).
+     - driver3_settle (every state), driver3_overlap (every transition in use, ff_cold)
+   * - R25
+     - With two mismatch seeds the CI holds about 24 nine-conversion transients, three waves on
+       8 cores, 36 minutes at 12 minutes a run.
+     - low
+     - Each transient prints its CPU time and .ci/run prints each phase's time.
+     - ``convert.cpu_s``; CI phase times; convert_run_time *pending*
+
+Checked without a finding: full scale and clipping with 12 LSB of offset (21 LSB of margin at
++0.90), a 0.1% linear gradient across the array against the groups of 32 off centre by 3.4 µm
+and the pairs by 26 µm (below 0.01 LSB), every driver3 transition in use and those of an
+asynchronous reset, the tail cut across the half cycle and at a change of FAST (FAST must change
+only while RST_N is low), the differential part of the kickback through the unequal side
+capacitances (a fixed offset that the fit removes), and the kickback's ripple on VREF behind
+50 Ω (about 0.6 mV, gone within 50 ps).
