@@ -50,13 +50,16 @@ BAR_OFFSET = 2.5
 BAR_WIDTH = 1.64
 RING_ROW_OFFSET = 10.0
 
-# bottom-plate tracks (Metal4) under each row of plates, trunks (Metal3) at the sides
+# bottom-plate tracks (Metal2) under each row of plates, trunks (Metal3) at the sides
 TRACK_PITCH = 0.42
 TRACK_WIDTH = 0.2
 TRACKS = 8
 VIA = 0.19
 TRUNK_PITCH = 0.42
 FRAME_WIDTH = 1.4
+ALTERNATE_TRACKS = 6
+GRID = 0.01
+JOIN_PITCH = 0.84
 
 COLUMNS = 16
 ROWS = 17
@@ -287,8 +290,9 @@ def draw_tap(cell, x, y):
                 square(cell, via, x - 0.5 + 0.5 * i, y - 0.5 + 0.5 * j, VIA / 2)
 
 
-def track_y(row, track):
-    return row_y(row) + (track - (TRACKS - 1) / 2) * TRACK_PITCH
+def track_y(row, track, used):
+    pitch = min(PITCH_Y / used, TRACK_PITCH * (TRACKS - 1) / max(used - 1, 1))
+    return row_y(row) + round((track - (used - 1) / 2) * pitch / GRID) * GRID
 
 
 class Router:
@@ -301,7 +305,8 @@ class Router:
     def add(self, row, net, x):
         self.points.setdefault(row, []).append((net, x))
 
-    def route(self, cell, left_edge, right_edge):
+    def route(self, cell, left_edge, right_edge, bottom, top):
+        self.bottom, self.top = bottom, top
         centre = (column_x(0) + column_x(COLUMNS - 1)) / 2
 
         # a row's points left of the centre reach the left trunk, the others the right one
@@ -319,48 +324,56 @@ class Router:
         trunk_x = {("left", net): left_edge - k * TRUNK_PITCH for k, net in enumerate(left)}
         trunk_x.update({("right", net): right_edge + k * TRUNK_PITCH for k, net in enumerate(right)})
 
+        # each half of a row reaches its own trunk, so no track spans the array
+        # unless it joins the two trunks of a net
         intervals = {}
         for row, by_net in wanted.items():
             for net, used in by_net.items():
-                xs = [x for n, x in self.points[row] if n == net]
-                low = trunk_x[("left", net)] if "left" in used else min(xs)
-                high = trunk_x[("right", net)] if "right" in used else max(xs)
-                intervals.setdefault(row, {})[net] = (low, high)
+                for side in sorted(used):
+                    xs = [x for n, x in self.points[row] if n == net and (x < centre) == (side == "left")]
+                    if side == "left":
+                        span = (trunk_x[("left", net)], max(xs))
+                    else:
+                        span = (min(xs), trunk_x[("right", net)])
+                    intervals.setdefault(row, []).append((net, span))
 
-        # a net with trunks on both sides and no row that spans it gets a full-width
-        # track in the least crowded row
-        for net in nets:
-            if len(sides[net]) < 2:
-                continue
-            if any(by_net.get(net) == {"left", "right"} for by_net in wanted.values()):
-                continue
-            row = min((r for r in range(1, ROWS - 1) if r != 8),
-                      key=lambda r: (len(intervals.get(r, {})), r))
-            intervals.setdefault(row, {})[net] = (trunk_x[("left", net)], trunk_x[("right", net)])
+        # the two trunks of a net meet in a channel below or above the frame, where
+        # no plate needs a via, so neighbouring joins alternate between Metal2 and Metal4
+        joins = [net for net in nets if len(sides[net]) == 2]
+        channel = {}
+        for number, net in enumerate(joins):
+            below = number % 2 == 0
+            depth = number // 2
+            y = (self.bottom - depth * JOIN_PITCH) if below else (self.top + depth * JOIN_PITCH)
+            channel[net] = (y, METAL4 if depth % 2 else METAL2)
 
         spans = {}
         margin = VIA / 2 + 0.05
         for row in sorted(intervals):
             ends = [None] * TRACKS
-            chosen = {}
-            for net, (low, high) in sorted(intervals[row].items(), key=lambda item: item[1][0]):
+            chosen = []
+            for net, (low, high) in sorted(intervals[row], key=lambda item: item[1][0]):
                 for track in range(TRACKS):
                     if ends[track] is None or ends[track] + 0.6 < low:
                         ends[track] = high
-                        chosen[net] = track
+                        chosen.append((net, (low, high), track))
                         break
                 else:
                     raise SystemExit(f"row {row}: more than {TRACKS} bottom-plate tracks needed")
+            used = max(track for _, _, track in chosen) + 1
 
-            low_row = row in self.low_rows
-            for net, (low, high) in intervals[row].items():
-                y = track_y(row, chosen[net])
-                layer = METAL2 if low_row else METAL4
+            # neighbouring tracks alternate between Metal2 and Metal4 where the row
+            # leaves room for a Metal4 landing pad beside a Metal4 track
+            alternate = used <= ALTERNATE_TRACKS and row not in self.low_rows
+            for net, (low, high), track in chosen:
+                y = track_y(row, track, used)
+                high_metal = alternate and track % 2 == 1
+                layer = METAL4 if high_metal else METAL2
                 rect(cell, layer, low - margin, y - TRACK_WIDTH / 2, high + margin, y + TRACK_WIDTH / 2)
                 for point_net, x in self.points.get(row, []):
-                    if point_net == net:
+                    if point_net == net and low - 1e-6 <= x <= high + 1e-6:
                         square(cell, VIA4, x, y, VIA / 2)
-                        if low_row:
+                        if not high_metal:
                             square(cell, METAL4, x, y, 0.19)
                             square(cell, VIA3, x, y, VIA / 2)
                             square(cell, METAL3, x, y, 0.19)
@@ -368,9 +381,17 @@ class Router:
                 for side in ("left", "right"):
                     x = trunk_x.get((side, net))
                     if x is not None and low - 1e-6 <= x <= high + 1e-6:
-                        square(cell, VIA2 if low_row else VIA3, x, y, VIA / 2)
+                        square(cell, VIA3 if high_metal else VIA2, x, y, VIA / 2)
                         low_y, high_y = spans.get((side, net), (y, y))
                         spans[(side, net)] = (min(low_y, y), max(high_y, y))
+
+        for net, (y, layer) in channel.items():
+            low, high = trunk_x[("left", net)], trunk_x[("right", net)]
+            rect(cell, layer, low - margin, y - TRACK_WIDTH / 2, high + margin, y + TRACK_WIDTH / 2)
+            for side in ("left", "right"):
+                square(cell, VIA3 if layer == METAL4 else VIA2, trunk_x[(side, net)], y, VIA / 2)
+                low_y, high_y = spans[(side, net)]
+                spans[(side, net)] = (min(low_y, y), max(high_y, y))
 
         for (side, net), (low, high) in spans.items():
             x = trunk_x[(side, net)]
@@ -468,8 +489,8 @@ def draw(slots):
         square(cell, METAL5, x, y, PLATE_HALF)
         rect(cell, METAL5, x - 0.15, y, x + 0.15, ring_y)
 
-    # the middle node of a pair floats, so the rows under the upper units carry
-    # their tracks on Metal2, far below the plates, to keep other groups' charge off it
+    # the middle node of a pair floats, so the rows under the upper units keep
+    # every track on Metal2, far below the plates, to keep other groups' charge off it
     for side in SIDE_COLUMNS:
         router.low_rows.add(FREE_ROW[side] + (1 if FREE_ROW[side] == 0 else -1))
 
@@ -481,7 +502,7 @@ def draw(slots):
     # bottom-plate tracks and trunks
     trunk_left = left - outer - 1.0
     trunk_right = right + outer + 1.0
-    router.route(cell, trunk_left, trunk_right)
+    router.route(cell, trunk_left, trunk_right, bottom - outer - 1.0, top + outer + 1.0)
     return cell
 
 
