@@ -55,7 +55,7 @@ TRACK_PITCH = 0.42
 TRACK_WIDTH = 0.2
 TRACKS = 8
 VIA = 0.19
-TRUNK_PITCH = 0.42
+TRUNK_PITCH = 0.84
 FRAME_WIDTH = 1.4
 ALTERNATE_TRACKS = 6
 GRID = 0.01
@@ -319,8 +319,11 @@ class Router:
                 wanted.setdefault(row, {}).setdefault(net, set()).add(side)
 
         nets = sorted(sides)
-        left = [net for net in nets if "left" in sides[net]]
-        right = [net for net in nets if "right" in sides[net]]
+        # nets with the most rows take the trunks nearest the array
+        def rows_on(net, side):
+            return -sum(1 for by_net in wanted.values() if side in by_net.get(net, ()))
+        left = sorted((net for net in nets if "left" in sides[net]), key=lambda net: (rows_on(net, "left"), net))
+        right = sorted((net for net in nets if "right" in sides[net]), key=lambda net: (rows_on(net, "right"), net))
         trunk_x = {("left", net): left_edge - k * TRUNK_PITCH for k, net in enumerate(left)}
         trunk_x.update({("right", net): right_edge + k * TRUNK_PITCH for k, net in enumerate(right)})
 
