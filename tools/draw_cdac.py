@@ -50,14 +50,15 @@ BAR_OFFSET = 2.5
 BAR_WIDTH = 1.64
 RING_ROW_OFFSET = 10.0
 
-# bottom-plate tracks (Metal2) under each row of plates, trunks (Metal3) at the sides
+# bottom-plate tracks (Metal2 and Metal3) under each row of plates, trunks (Metal3) at the sides
 TRACK_PITCH = 0.42
 TRACK_WIDTH = 0.2
 TRACKS = 8
 VIA = 0.19
 TRUNK_PITCH = 0.84
 FRAME_WIDTH = 1.4
-ALTERNATE_TRACKS = 6
+PAD_LENGTH = 0.76
+STEP_OFFSET = 0.5
 GRID = 0.01
 JOIN_PITCH = 0.84
 
@@ -307,6 +308,7 @@ class Router:
 
     def route(self, cell, left_edge, right_edge, bottom, top):
         self.bottom, self.top = bottom, top
+        self.step_left, self.step_right = left_edge + STEP_OFFSET, right_edge - STEP_OFFSET
         centre = (column_x(0) + column_x(COLUMNS - 1)) / 2
 
         # a row's points left of the centre reach the left trunk, the others the right one
@@ -340,9 +342,27 @@ class Router:
                         span = (min(xs), trunk_x[("right", net)])
                     intervals.setdefault(row, []).append((net, span))
 
-        # the two trunks of a net meet in a channel below or above the frame, where
-        # no plate needs a via, so neighbouring joins alternate between Metal2 and Metal4
-        joins = [net for net in nets if len(sides[net]) == 2]
+        # the two trunks of a net meet where its two halves of a row come closest,
+        # so the bridge between them is short
+        joins = []
+        for net in (net for net in nets if len(sides[net]) == 2):
+            best = None
+            for row, spans_here in intervals.items():
+                halves = sorted(span for n, span in spans_here if n == net)
+                if len(halves) == 2 and row not in self.low_rows:
+                    gap = halves[1][0] - halves[0][1]
+                    if best is None or gap < best[0]:
+                        best = (gap, row)
+            if best is None:
+                joins.append(net)
+                continue
+            row = best[1]
+            intervals[row] = [(n, span) for n, span in intervals[row] if n != net]
+            intervals[row].append((net, (trunk_x[("left", net)], trunk_x[("right", net)])))
+
+        # a net whose halves never share a row joins its trunks in a channel below or
+        # above the frame, where no plate needs a via, so neighbouring joins alternate
+        # between Metal2 and Metal4
         channel = {}
         for number, net in enumerate(joins):
             below = number % 2 == 0
@@ -365,26 +385,38 @@ class Router:
                     raise SystemExit(f"row {row}: more than {TRACKS} bottom-plate tracks needed")
             used = max(track for _, _, track in chosen) + 1
 
-            # neighbouring tracks alternate between Metal2 and Metal4 where the row
-            # leaves room for a Metal4 landing pad beside a Metal4 track
-            alternate = used <= ALTERNATE_TRACKS and row not in self.low_rows
+            # neighbouring tracks alternate between Metal2 and Metal3 inside the array,
+            # and a Metal3 track steps up to Metal4 before it crosses the other trunks
+            alternate = row not in self.low_rows
             for net, (low, high), track in chosen:
                 y = track_y(row, track, used)
-                high_metal = alternate and track % 2 == 1
-                layer = METAL4 if high_metal else METAL2
-                rect(cell, layer, low - margin, y - TRACK_WIDTH / 2, high + margin, y + TRACK_WIDTH / 2)
+                upper = alternate and track % 2 == 1
+                if upper:
+                    inner_low, inner_high = max(low, self.step_left), min(high, self.step_right)
+                    rect(cell, METAL3, inner_low - margin, y - TRACK_WIDTH / 2,
+                         inner_high + margin, y + TRACK_WIDTH / 2)
+                    for end, step in ((low, self.step_left), (high, self.step_right)):
+                        if end == step or (end < step) != (step == self.step_left):
+                            continue
+                        rect(cell, METAL4, min(end, step) - margin, y - TRACK_WIDTH / 2,
+                             max(end, step) + margin, y + TRACK_WIDTH / 2)
+                        square(cell, VIA3, step, y, VIA / 2)
+                else:
+                    rect(cell, METAL2, low - margin, y - TRACK_WIDTH / 2, high + margin, y + TRACK_WIDTH / 2)
                 for point_net, x in self.points.get(row, []):
                     if point_net == net and low - 1e-6 <= x <= high + 1e-6:
                         square(cell, VIA4, x, y, VIA / 2)
-                        if not high_metal:
-                            square(cell, METAL4, x, y, 0.19)
-                            square(cell, VIA3, x, y, VIA / 2)
-                            square(cell, METAL3, x, y, 0.19)
+                        square(cell, METAL4, x, y, 0.19)
+                        square(cell, VIA3, x, y, VIA / 2)
+                        if not upper:
+                            # a pad only as tall as the track, to clear the Metal3 tracks beside it
+                            rect(cell, METAL3, x - PAD_LENGTH / 2, y - TRACK_WIDTH / 2,
+                                 x + PAD_LENGTH / 2, y + TRACK_WIDTH / 2)
                             square(cell, VIA2, x, y, VIA / 2)
                 for side in ("left", "right"):
                     x = trunk_x.get((side, net))
                     if x is not None and low - 1e-6 <= x <= high + 1e-6:
-                        square(cell, VIA3 if high_metal else VIA2, x, y, VIA / 2)
+                        square(cell, VIA3 if upper else VIA2, x, y, VIA / 2)
                         low_y, high_y = spans.get((side, net), (y, y))
                         spans[(side, net)] = (min(low_y, y), max(high_y, y))
 
