@@ -321,11 +321,14 @@ class Router:
                 wanted.setdefault(row, {}).setdefault(net, set()).add(side)
 
         nets = sorted(sides)
+
         # nets with the most rows take the trunks nearest the array
-        def rows_on(net, side):
-            return -sum(1 for by_net in wanted.values() if side in by_net.get(net, ()))
-        left = sorted((net for net in nets if "left" in sides[net]), key=lambda net: (rows_on(net, "left"), net))
-        right = sorted((net for net in nets if "right" in sides[net]), key=lambda net: (rows_on(net, "right"), net))
+        def order(side):
+            on_side = [net for net in nets if side in sides[net]]
+            rows = {net: sum(1 for by_net in wanted.values() if side in by_net.get(net, ())) for net in on_side}
+            return sorted(on_side, key=lambda net: (-rows[net], net))
+
+        left, right = order("left"), order("right")
         trunk_x = {("left", net): left_edge - k * TRUNK_PITCH for k, net in enumerate(left)}
         trunk_x.update({("right", net): right_edge + k * TRUNK_PITCH for k, net in enumerate(right)})
 
@@ -395,11 +398,13 @@ class Router:
                     inner_low, inner_high = max(low, self.step_left), min(high, self.step_right)
                     rect(cell, METAL3, inner_low - margin, y - TRACK_WIDTH / 2,
                          inner_high + margin, y + TRACK_WIDTH / 2)
-                    for end, step in ((low, self.step_left), (high, self.step_right)):
-                        if end == step or (end < step) != (step == self.step_left):
-                            continue
-                        rect(cell, METAL4, min(end, step) - margin, y - TRACK_WIDTH / 2,
-                             max(end, step) + margin, y + TRACK_WIDTH / 2)
+                    steps = []
+                    if low < self.step_left:
+                        steps.append((low, self.step_left, self.step_left))
+                    if high > self.step_right:
+                        steps.append((self.step_right, high, self.step_right))
+                    for start, end, step in steps:
+                        rect(cell, METAL4, start - margin, y - TRACK_WIDTH / 2, end + margin, y + TRACK_WIDTH / 2)
                         square(cell, VIA3, step, y, VIA / 2)
                 else:
                     rect(cell, METAL2, low - margin, y - TRACK_WIDTH / 2, high + margin, y + TRACK_WIDTH / 2)
