@@ -3,7 +3,7 @@ CORNERS := tt ss ff
 
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all cells gds gmid logic test convert mismatch png clean
+.PHONY: all cells gds gmid logic test convert mismatch crossings png clean
 
 all: cells gds gmid logic
 
@@ -16,6 +16,17 @@ gds: build/gds/cdac_array.gds
 
 build/gds/cdac_array.gds: tools/draw_cdac.py
 	$(PYTHON) tools/draw_cdac.py --out $@
+
+# each block's shortest bench at the two crossings, and the comparator at both duty limits
+CROSSINGS := ff_hot_low,ss_cold_high
+
+crossings: all
+	signoff sim crossings.toml tgate_settle tgate_droop cdac_cp driver3_settle driver3_overlap \
+		comparator_noise --corner $(CROSSINGS) --out build/crossings/blocks -j 4
+	signoff sim crossings.toml comparator_speed --corner $(CROSSINGS) --at fast=1,0 \
+		--out build/crossings/comparator -j 4
+	signoff sim crossings.toml comparator_speed_duty --corner tt,ss_cold,ff_cold,$(CROSSINGS) \
+		--at fast=1 --at duty=0.45,0.55 --out build/crossings/duty -j 4
 
 png: doc/cdac_array.png
 

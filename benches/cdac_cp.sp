@@ -261,6 +261,7 @@ vsense_n15 lone_bn15 0 0
 .meas tran cp_p_ff param='ctop_p_ff-switched_p_ff'
 .meas tran cp_n_ff param='ctop_n_ff-switched_n_ff'
 .meas tran cp_ff param='max(cp_p_ff, cp_n_ff)'
+.meas tran cp_imbalance_ff param='cp_p_ff-cp_n_ff'
 .meas tran alpha param='min(switched_p_ff/ctop_p_ff, switched_n_ff/ctop_n_ff)'
 
 .end

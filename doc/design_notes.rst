@@ -763,8 +763,8 @@ Corner crossings
 
 Each block's shortest bench was run once, outside CI, at ff with 1.08 V and 85 C and passives at
 wcs, and at ss with 1.32 V and -40 C and passives at bcs. The corners live in
-``crossings_blocks.toml`` and ``crossings_driver3.toml``, which include the sign-off
-configuration and are not under ``signoff/``.
+``crossings.toml``, which includes the sign-off configuration and is not under ``signoff/``
+(``make crossings`` runs them again).
 
 .. list-table::
    :header-rows: 1
@@ -807,7 +807,9 @@ configuration and are not under ``signoff/``.
      - 0 ns
 
 Runs ``x_tgate``, ``bx_cdac``, ``bx_cmp_speed``, ``bx_cmp_noise`` (comparator, tgate and array
-tree) and ``cross_settle_*``, ``cross_overlap_*`` (driver3 tree). Only tgate_droop misses, as it
+tree) and ``cross_settle_*``, ``cross_overlap_*`` (driver3 tree). On the extracted array with
+the balance capacitor (see below) cdac_cp gives 36.2 to 38.1 fF and a balance within 1.23 fF at
+the two crossings (run ``build/runs/bal_cp_cross``). Only tgate_droop misses, as it
 does at ff_hot, and it stays pending with the same cause. At 45% and 55% clock duty at 16 MHz the
 fast-range decision takes 9.46 to 9.48 ns at ss_cold and at most 4.20 ns at the other corners and
 crossings (``comparator_speed_duty``, runs ``x_cmp_duty`` and ``bx_cmp_duty``). The locked deck

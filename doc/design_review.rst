@@ -211,15 +211,20 @@ figures with equal α on both sides (0.167 LSB rms DNL and 0.200 LSB rms INL ove
        DNL is 1.74 LSB and rms INL 0.51 LSB, and SNDR at -1 dBFS falls to 54.5 dB with 0.3 LSB
        of comparator noise. No single α lets a model agree with the converter within 1 LSB.
      - high
-     - F1_FIX
-     - F1_COVER
+     - A cap_cmim of 2.6 µm by 2.6 µm (10.6 fF at tt) on TOPN in falsar_core balances the two
+       sides' parasitics, so both carry about 37 fF and the same α. Both then miss the 30 fF
+       budget, which stays pending with the placement that would meet it. The model will carry
+       α for each side.
+     - top_plate_balance row (P less N within ±1.7 fF at every corner; -0.81 to 1.11 fF at tt,
+       ss_hot and ff_cold, run ``build/runs/bal_cp``); dc_error on the extracted array
    * - R19
      - The array row bounds each group, not each half. Every L-half group at +0.075 units and
        every M-half group at -0.075 units passes the 0.1-unit row but gives +2.25 LSB DNL at
        codes 256 and 768, because the cycle-2 step weighs 4 LSB a unit.
      - medium
-     - F2_FIX
-     - F2_COVER
+     - The array's bench also prints each half's sum against 64 units, and a row holds it within
+       0.06 units (0.037 to 0.044 at the five corners, run ``build/runs/half_ratio``).
+     - half_ratio row of signoff/cdac_array.toml
    * - R20
      - DONE is the OR of the latch outputs, so it detects a level, not a decision. If both
        outputs rise past the inverters' threshold before the latch resolves a 0.5 LSB input,

@@ -78,6 +78,19 @@ def main():
         worst = f"max({worst},{error})"
     out.append(f".meas tran ratio_error_units param='{worst}'")
 
+    out.append("")
+    out.append("* each half's sum against 64 units, since the cycle-2 step weighs 4 LSB a unit")
+    halves = []
+    for side in "pn":
+        for half, first in (("m", 0), ("l", 8)):
+            total = "+".join(f"ratio_{side}{index}" for index in range(first, first + 8))
+            out.append(f".meas tran half_{side}{half} param='abs({total}-64)'")
+            halves.append(f"half_{side}{half}")
+    worst = halves[0]
+    for half in halves[1:]:
+        worst = f"max({worst},{half})"
+    out.append(f".meas tran half_error_units param='{worst}'")
+
     out += [
         "",
         "* top-plate capacitance that no bottom plate switches, the other top plate held",
