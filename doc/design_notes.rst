@@ -818,3 +818,170 @@ signoff writes, so the duty runs use a copy of the deck. The whole converter at 
 fast range at 45% and 55% duty gave the codes of 50% (runs ``duty45_ss_cold_f1`` and
 ``duty55_ss_cold_f1``, scratch copies of the deck and harness). cdac_cp was not rerun at the
 crossings on the extracted array.
+
+Bottom-plate coupling of the drawn array
+----------------------------------------
+
+The first drawing passed DRC, LVS and group_ratio, but its Metal4 tracks ran the full width of
+the array directly under the Metal5 plates of other groups. Its extraction held 1502.6 fF between
+bottom nets, as much as the array's MIM, and 412.9 fF on BP0 alone. Every time a group moved
+while a coupled group stayed, VREF charged that coupling, and the whole converter drew 202.4
+C·VREF² at -0.90 at tt against 79.4 on the schematic array (run ``build/runs/int1_tt_f1``). Three
+attempts followed (totals summed from ``signoff extract`` over every capacitor that is not a MIM
+device):
+
+.. list-table::
+   :header-rows: 1
+
+   * - drawing
+     - bottom to bottom
+     - bottom to VSS
+     - bottom to top plates
+     - largest net
+     - run
+   * - first drawing
+     - 1502.6 fF
+     - 144.3 fF
+     - 77.3 fF
+     - BP0, 412.9 fF
+     - ``int1_tt_f1``
+   * - 1, each half row to its own trunk, tracks on Metal2 and Metal4, joins outside the frame
+     - 822.2 fF
+     - 266.4 fF
+     - 75.4 fF
+     - BN0, 208.4 fF
+     - ``lay2_a1_array_c``
+   * - 2, trunk pitch 0.84 µm, busiest nets nearest the array
+     - 677.8 fF
+     - 289.8 fF
+     - 75.4 fF
+     - BN0, 197.4 fF
+     - ``lay2_a2_array``
+   * - 3, tracks alternating between Metal2 and Metal3, trunks joined across the row
+     - 549.1 fF
+     - 259.8 fF
+     - 75.2 fF
+     - BN0, 164.6 fF
+     - ``lay2_final_array``
+
+About 230 fF of what remains is between neighbouring Metal5 plates at the 0.21 µm space, which
+sets the top-plate parasitic as well and was kept. ``cdac_ratio`` now prints the largest bottom
+net's capacitance to everything but its own top plate: 60.78 units for the first drawing and
+23.31 (BN0, tt), 21.37 (ss) and 25.64 (ff) for the third, without a row. group_ratio stays at
+0.065 to 0.071 units. The array grew from 111.3 µm by 81.4 µm to 132.3 µm by 87.9 µm.
+
+The whole converter at tt in the fast range then draws 90.3 to 136.7 C·VREF² a conversion (mean
+107.6, from 157.4), with error_lsb 1.058 and the two mismatch samples at 0.809 and 0.592 LSB
+(run ``lay2_a3_convert``). The bottom-plate wiring is still about 0.7 Cu a unit on the largest
+group, so the extracted array draws about 1.7 times the schematic array's energy.
+
+Top-plate balance
+-----------------
+
+With the P side's parasitic about 10.7 fF above the N side's, the two sides had different α, so
+every step from cycle 4 on, made on the lower side with its own α, met the steps of cycles 2 and 3
+with a gap. The review of the changed plan (R18 of the design review) worked this out as missing
+codes 512 and 767 and ±1.72 LSB of DNL with no mismatch at all. falsar_core now carries a
+cap_cmim of 2.6 µm by 2.6 µm from TOPN to VSS, which brings both sides to 36.2 to 38.1 fF. The
+difference is -0.81 to 1.11 fF at tt, ss_hot and ff_cold (run ``build/runs/bal_cp``) and within
+1.23 fF at the two crossings (``bal_cp_cross``), held by the top_plate_balance row within
+±1.7 fF. The wiring difference does not move with the corner while the balance capacitor follows
+the MIM corner, which sets that spread. Both sides now miss the 30 fF budget, which stays
+pending.
+
+Whole converter on the extracted array
+--------------------------------------
+
+The sign-off run of the integrated design (``signoff run signoff/falsar.toml -j 7 --out
+build/signoff_s1``: two-step return, new branch, 32-device driver3, comparator with the tail cut,
+drawn array with the balance capacitor) gives, for the eight inputs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - range
+     - error_lsb
+     - gain error
+     - offset
+     - VREF energy, mean
+     - CPU time
+   * - tt
+     - fast
+     - 0.846
+     - 0.206%
+     - -0.496 LSB
+     - 104.2 C·VREF²
+     - 590 s
+   * - tt
+     - low-power
+     - 0.715
+     - 0.289%
+     - -0.625 LSB
+     - 108.2
+     - 607 s
+   * - ss_hot
+     - fast
+     - 0.760
+     - 0.133%
+     - -0.591 LSB
+     - 98.0
+     - 551 s
+   * - ss_hot
+     - low-power
+     - 0.502
+     - 0.229%
+     - -0.847 LSB
+     - 100.7
+     - 595 s
+   * - ss_cold
+     - fast
+     - 0.631
+     - 0.186%
+     - -0.721 LSB
+     - 99.0
+     - 641 s
+   * - ss_cold
+     - low-power
+     - 0.502
+     - 0.212%
+     - -0.847 LSB
+     - 100.9
+     - 629 s
+   * - ff_cold
+     - fast
+     - 0.505
+     - 0.260%
+     - -0.405 LSB
+     - 112.0
+     - 602 s
+   * - ff_cold
+     - low-power
+     - 0.791
+     - 0.399%
+     - -0.537 LSB
+     - 117.6
+     - 644 s
+   * - ff_hot
+     - fast
+     - 0.405
+     - 0.334%
+     - -0.533 LSB
+     - 113.3
+     - 580 s
+   * - ff_hot
+     - low-power
+     - 0.916
+     - 0.443%
+     - -0.412 LSB
+     - 130.6
+     - 607 s
+
+DOUT matches the decisions in every conversion, the settled top plates stay between -0.045 and
+0.976 V, and the sampled error is at most 0.033 LSB. The two mismatch samples at tt give 0.725
+and 0.846 LSB. Before the balance capacitor and the rerouted tracks, the same design gave 1.091 LSB
+at ff_cold in the fast range (run ``build/runs/int2_ff_cold_f1``, stopped after its nominal
+conversion), and the schematic array 0.607 LSB there. The CPU times were taken with seven runs
+at once. On the extracted array the transient took 9.2 to 10.7 minutes, against 9.6 and 10.3 on
+the schematic array at tt under lighter load, so extraction adds little to the run time: the
+array holds only capacitors, about 1100 of them.
