@@ -984,4 +984,4 @@ at ff_cold in the fast range (run ``build/runs/int2_ff_cold_f1``, stopped after 
 conversion), and the schematic array 0.607 LSB there. The CPU times were taken with seven runs
 at once. On the extracted array the transient took 9.2 to 10.7 minutes, against 9.6 and 10.3 on
 the schematic array at tt under lighter load, so extraction adds little to the run time: the
-array holds only capacitors, about 1100 of them.
+extracted array holds only capacitors, about 860 of them.

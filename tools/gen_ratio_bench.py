@@ -6,6 +6,14 @@ BOTTOM_START = 100
 BOTTOM_STEP = 10
 
 
+def largest(names):
+    """A .meas expression for the largest of the named measures."""
+    worst = names[0]
+    for name in names[1:]:
+        worst = f"max({worst},{name})"
+    return worst
+
+
 def bottoms(prefix):
     return [f"{prefix}{side}{index}" for side in "pn" for index in range(16)]
 
@@ -73,10 +81,7 @@ def main():
             out.append(f".meas tran ratio_{name} param='c_{name}/unit_{side}_ff'")
             out.append(f".meas tran error_{name} param='abs(ratio_{name}-{NOMINAL[index]})'")
             errors.append(f"error_{name}")
-    worst = errors[0]
-    for error in errors[1:]:
-        worst = f"max({worst},{error})"
-    out.append(f".meas tran ratio_error_units param='{worst}'")
+    out.append(f".meas tran ratio_error_units param='{largest(errors)}'")
 
     out.append("")
     out.append("* each half's sum against 64 units, since the cycle-2 step weighs 4 LSB a unit")
@@ -86,10 +91,7 @@ def main():
             total = "+".join(f"ratio_{side}{index}" for index in range(first, first + 8))
             out.append(f".meas tran half_{side}{half} param='abs({total}-64)'")
             halves.append(f"half_{side}{half}")
-    worst = halves[0]
-    for half in halves[1:]:
-        worst = f"max({worst},{half})"
-    out.append(f".meas tran half_error_units param='{worst}'")
+    out.append(f".meas tran half_error_units param='{largest(halves)}'")
 
     out += [
         "",
@@ -111,11 +113,8 @@ def main():
         out.append(f".meas tran qt_{name} integ i(vsource_{side}) {window}")
         out.append(f".meas tran wire_{name} param='(qt_{name}-qb_{name})*1e15/unit_{side}_ff'")
         wires.append(f"wire_{name}")
-    worst = wires[0]
-    for wire in wires[1:]:
-        worst = f"max({worst},{wire})"
     out += [
-        f".meas tran bottom_parasitic_units param='{worst}'",
+        f".meas tran bottom_parasitic_units param='{largest(wires)}'",
         "",
         ".end",
     ]
