@@ -985,3 +985,34 @@ conversion), and the schematic array 0.607 LSB there. The CPU times were taken w
 at once. On the extracted array the transient took 9.2 to 10.7 minutes, against 9.6 and 10.3 on
 the schematic array at tt under lighter load, so extraction adds little to the run time: the
 extracted array holds only capacitors, about 860 of them.
+
+Mismatch runs of the whole converter
+------------------------------------
+
+The convert_mismatch row runs the eight inputs at tt in the fast range with the kit's transistor
+and cap_cmim mismatch, every unit its own draw. The sign-off command takes no mismatch row with
+fewer than two samples, so CI runs two fixed seeds. ``make mismatch`` runs further seeds, two
+samples each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - seed
+     - error_lsb
+     - gain error
+     - offset
+     - run
+   * - CI samples 1 and 2
+     - 0.725, 0.846 LSB
+     - not printed by the row
+     - not printed by the row
+     - ``build/signoff_s1``
+   * - 2, samples 1 and 2
+     - 0.548, 0.606 LSB
+     - 0.221%, 0.114%
+     - -1.371, -0.738 LSB
+     - ``build/mismatch/seed_2``
+
+Every sample holds the 2 LSB limit, and none has failed. Six samples bound the yield only
+loosely (R21 of the design review), so the yield claim waits for the model's Monte Carlo.
+Seeds 3 and 4 of the target were not run.
