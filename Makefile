@@ -3,7 +3,7 @@ CORNERS := tt ss ff
 
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all cells gds gmid logic test convert mismatch crossings png clean
+.PHONY: all cells gds gmid logic test convert mismatch crossings png rules clean
 
 all: cells gds gmid logic
 
@@ -49,6 +49,10 @@ logic: build/cosim/sar_ctrl.vvp
 build/cosim/sar_ctrl.vvp: rtl/sar_ctrl.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
+
+# the project's own measure of LU.b and the wide-metal spacing rules
+rules: gds
+	$(PYTHON_KLAYOUT) tools/rules.py build/gds/cdac_array.gds
 
 test:
 	$(PYTHON) -m unittest discover -s tests -t . -v

@@ -33,10 +33,10 @@ PLATE_HALF = 1.6
 VMIM_HALF = 0.21
 PAD_HALF = 0.82
 
-# unit pitch: the plates sit at their minimum space, so that the strips see
+# unit pitch: the plates sit at the space beside a wide Metal5 line, so that the strips see
 # bottom plates and not the substrate or VSS through the slits between them
-PITCH_X = 3.41
-PITCH_Y = 3.41
+PITCH_X = 3.44
+PITCH_Y = 3.44
 
 # the P and N strips face each other across the two boundary gaps, and the ring
 # pads face the outer strips, so both gaps are widened to cut the top-plate coupling
@@ -466,12 +466,12 @@ def draw(slots):
             x = column_x(column)
             y = row_y(FREE_ROW[side])
             y_upper = row_y(FREE_ROW[side] + inward)
-            rect(cell, TOPMETAL1, x, y - PAD_HALF, x + direction * 2.75, y + PAD_HALF)
-            square(cell, TOPVIA1, x + direction * 2.12, y, 0.21)
-            rect(cell, METAL5, x + direction * 1.81, y - inward * PLATE_HALF,
-                 x + direction * 2.43, y_upper)
+            rect(cell, TOPMETAL1, x, y - PAD_HALF, x + direction * 2.78, y + PAD_HALF)
+            square(cell, TOPVIA1, x + direction * 2.15, y, 0.21)
+            rect(cell, METAL5, x + direction * 1.84, y - inward * PLATE_HALF,
+                 x + direction * 2.46, y_upper)
             rect(cell, METAL5, x + direction * 1.5, y_upper - inward * PLATE_HALF,
-                 x + direction * 2.43, y_upper)
+                 x + direction * 2.46, y_upper)
             router.add(FREE_ROW[side], bottom_net(side, index), x - direction * 1.395)
 
     # holes that a strip crosses get a plate of Metal5 under the strip, tied to the ring
