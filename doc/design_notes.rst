@@ -1016,3 +1016,20 @@ samples each:
 Every sample holds the 2 LSB limit, and none has failed. Six samples bound the yield only
 loosely (R21 of the design review), so the yield claim waits for the model's Monte Carlo.
 Seeds 3 and 4 of the target were not run.
+
+Wide-metal spacing of the array plates
+--------------------------------------
+
+The own rule script (``make rules``) found 518 places on the drawn array where two Metal5
+plates of 3.2 µm face each other at 0.21 µm over a 3.2 µm run. The rule for a line wider than
+0.39 µm on Metal2 to Metal5 asks for 0.24 µm over a run above 1 µm. The unit pitch of 3.41 µm
+had been chosen from the plain Metal5 space. The kit's deck, as the sign-off command runs it,
+reported no item on that layout. A two-plate test layout with 3.2 µm plates at 0.21 µm gives no
+M5.e item from it either, while a 0.5 µm Metal2 line beside a 0.2 µm line at 0.2 µm gives
+M2.e, so the kit's check appears to miss the case where both lines are wide. The script keeps
+that case as a test.
+
+The pitch is now 3.44 µm, and the Metal5 bar that carries each series pair's middle node moved
+out by 0.03 µm with its TopVia1 and TopMetal1 tab. The script then counts no violation, the
+array's DRC and LVS pass, and group_ratio and half_ratio give 0.054 to 0.065 and 0.037 to
+0.044 units (run ``build/runs/arr_pitch``). The array grew by 0.48 µm in each direction.

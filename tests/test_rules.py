@@ -74,6 +74,10 @@ class WideSpacing(unittest.TestCase):
         self.assertEqual(self.pair(METAL2, 0.38, 0.23, 2.0)["metal2_wide_violations"], 0)
         self.assertEqual(self.pair(METAL1, 0.5, 0.23, 2.0)["metal2_wide_violations"], 0)
 
+    def test_two_wide_plates(self):
+        self.assertEqual(self.pair((67, 0), 3.2, 0.21, 3.2, other=3.2)["metal5_wide_violations"], 1)
+        self.assertEqual(self.pair((67, 0), 3.2, 0.24, 3.2, other=3.2)["metal5_wide_violations"], 0)
+
     def test_very_wide_line(self):
         found = self.pair(METAL2, 10.5, 0.5, 12.0)
         self.assertEqual(found["metal2_very_wide_violations"], 1)
