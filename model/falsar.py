@@ -221,7 +221,8 @@ def state_charges(levels, params, caps=None):
 
     Entry s holds the move into state s (none for s = 0) and the comparison made in it (s < 10).
     A move's charge is the net of both sides at that source and is clipped at zero, so returned
-    charge is never credited. Kickback is counted on its own, into the units held at VREF. The
+    charge is never credited. Driver charge (as measured beyond the capacitors' own) and
+    kickback, into the units held at VREF, are added after the clip. The
     third array credits returned VCM charge, which is how the capacitor-splitting paper's VCM
     share (Section 2.1) is counted.
     """
@@ -244,19 +245,19 @@ def state_charges(levels, params, caps=None):
     vref_charge = vref_charge + np.where(at_vref, lifted, 0.0).sum(axis=(-1, -2))
     vcm_charge = vcm_charge + np.where(at_vcm, lifted, 0.0).sum(axis=(-1, -2))
 
-    # driver charge beyond the capacitors' own
-    if params.driver_charge:
-        for name, charge in params.driver_charge.items():
-            source, target = (LEVEL_NAMES.index(level) for level in name.split("_"))
-            hits = moved & (before == source) & (after == target)
-            vref_charge = vref_charge + charge * hits.sum(axis=(-1, -2))
-
     vref = np.zeros(levels.shape[:2])
     vcm = np.zeros(levels.shape[:2])
     vcm_net = np.zeros(levels.shape[:2])
     vref[:, 1:] = np.maximum(vref_charge, 0.0)
     vcm[:, 1:] = np.maximum(vcm_charge, 0.0)
     vcm_net[:, 1:] = vcm_charge
+
+    # driver charge beyond the capacitors' own, drawn whatever the capacitors return
+    if params.driver_charge:
+        for name, charge in params.driver_charge.items():
+            source, target = (LEVEL_NAMES.index(level) for level in name.split("_"))
+            hits = moved & (before == source) & (after == target)
+            vref[:, 1:] += charge * hits.sum(axis=(-1, -2))
 
     # comparator kickback into every unit held at VREF
     held = np.where(levels[:, BIT_STATES] == VREF, caps, 0.0).sum(axis=(-1, -2))
