@@ -64,7 +64,7 @@ class Params:
     noise_v_rms: float = 0.0  # comparator input-referred noise, an estimate from .noise (V rms)
     ktc: bool = False  # sampled kT/C noise on both top plates
     driver_charge: Optional[dict] = None  # extra VREF charge a driver transition, keys as vss_vref (C)
-    kick_charge: float = 0.0  # VREF charge a comparison a unit held at VREF (C)
+    kick_charge: float = 0.0  # VREF charge a comparison for each Cu held at VREF (C)
     unit_sigma: float = 0.01  # relative sigma of a unit capacitor, for the linearity count
     order: str = "built"  # differing-bits branch, "built" or "paper"
 
