@@ -13,6 +13,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 import falsar  # noqa: E402
 
 SCRIPT = os.path.join(os.path.dirname(__file__), "..", "model", "falsar.py")
+IDEAL_CASE = os.path.join(os.path.dirname(__file__), "cases", "model_ideal.json")
 CU = 6.32e-15
 LSB = 1.0 / 512
 
@@ -389,6 +390,24 @@ class CommandTest(unittest.TestCase):
             self.assertIn(f"code_{number}", figures)
             self.assertIn(f"energy_{number}", figures)
         self.assertIn("estimate", result.stdout)
+
+    def test_ideal_case(self):
+        # ideal switches and capacitors, Cp of 3.6 units a side
+        result = self.run_model(IDEAL_CASE)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = {name: float(value) for name, value in
+                   (line.split(" = ") for line in result.stdout.splitlines() if " = " in line)}
+        expected = {
+            "energy_cvref2": 39.5, "energy_bits_cvref2": 8.57, "energy_cvref2_paper_order": 39.1,
+            "energy_bits_cvref2_paper_order": 6.64, "sndr_db": 60.96, "cm_low_v": 0.257, "cm_high_v": 0.5,
+        }
+        for name, value in expected.items():
+            self.assertAlmostEqual(figures[name], value, delta=0.05, msg=name)
+        for number, value in enumerate(INPUT_ENERGY["built"], start=1):
+            self.assertAlmostEqual(figures[f"energy_{number}"], value, delta=0.06)
+        self.assertEqual([figures[f"code_{number}"] for number in range(1, 9)],
+                         [38, 196, 380, 509, 514, 669, 854, 985])
+        self.assertNotIn("estimate", result.stdout)
 
     def test_missing_key_fails(self):
         params = self.good()
