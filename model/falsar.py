@@ -222,9 +222,9 @@ def state_charges(levels, params, caps=None):
     Entry s holds the move into state s (none for s = 0) and the comparison made in it (s < 10).
     A move's charge is the net of both sides at that source and is clipped at zero, so returned
     charge is never credited. Driver charge (as measured beyond the capacitors' own) and
-    kickback, into the units held at VREF, are added after the clip. The
-    third array credits returned VCM charge, which is how the capacitor-splitting paper's VCM
-    share (Section 2.1) is counted.
+    kickback, into the units held at VREF, are added after the clip. The third array credits
+    returned VCM charge, which is how the capacitor-splitting paper's VCM share (Section 2.1)
+    is counted.
     """
     caps = nominal_caps() if caps is None else caps
     levels = np.asarray(levels)

@@ -265,6 +265,13 @@ class EnergyTest(unittest.TestCase):
         loaded = falsar.state_charges(np.stack([middle, up])[None], ideal(bottom_parasitic=0.1 * CU))[0][0, 1]
         self.assertAlmostEqual((loaded - plain) / CU, 32 * 0.1 * 0.5)
 
+        # a series pair shows one unit's bottom plate to its driver
+        pair = before.copy()
+        pair[1, 6] = falsar.VREF
+        plain = falsar.state_charges(np.stack([before, pair])[None], ideal())[0][0, 1]
+        loaded = falsar.state_charges(np.stack([before, pair])[None], ideal(bottom_parasitic=0.1 * CU))[0][0, 1]
+        self.assertAlmostEqual((loaded - plain) / CU, 0.1)
+
         # moves down draw nothing for the parasitic
         plain = falsar.state_charges(np.stack([up, before])[None], ideal())[0][0, 1]
         loaded = falsar.state_charges(np.stack([up, before])[None], ideal(bottom_parasitic=0.1 * CU))[0][0, 1]
