@@ -233,7 +233,7 @@ class EnergyTest(unittest.TestCase):
 
     def test_whole_conversion_at_the_eight_inputs(self):
         for order, expected in INPUT_ENERGY.items():
-            codes, energy = falsar.test_inputs(counted(order))
+            _, energy = falsar.test_inputs(counted(order))
             np.testing.assert_allclose(energy, expected, atol=0.06)
 
     def test_normalised_by_the_unit(self):
