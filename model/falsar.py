@@ -59,7 +59,8 @@ class Params:
     cu: float = 6.32e-15  # switched unit capacitance of the array in use (F)
     cp_p: float = 0.0  # top-plate parasitic, P side (F)
     cp_n: float = 0.0  # top-plate parasitic, N side (F)
-    bottom_parasitic: float = 0.0  # bottom-plate capacitance to ground a driven unit (F)
+    bottom_parasitic: object = 0.0  # bottom-plate capacitance to ground a driven unit, or of each group as 2 x 16 (F)
+    group_caps: Optional[list] = None  # capacitance of each group of both sides as 2 x 16 (Cu), None for nominal
     offset_v: Optional[dict] = None  # comparator offset at common mode 0, 0.25, 0.5 V (V), None for none
     noise_v_rms: float = 0.0  # comparator input-referred noise, an estimate from .noise (V rms)
     ktc: bool = False  # sampled kT/C noise on both top plates
@@ -72,6 +73,17 @@ class Params:
 def nominal_caps():
     """Group capacitances of both sides in units of Cu, shape (2, 16)."""
     return np.tile(GROUP_WEIGHTS, (2, 2)).astype(float)
+
+
+def array_caps(params):
+    """Group capacitances of the array in use in units of Cu, shape (2, 16)."""
+    return nominal_caps() if params.group_caps is None else np.asarray(params.group_caps, dtype=float)
+
+
+def bottom_farads(params):
+    """Bottom-plate capacitance to ground of each group (F), broadcastable to (2, 16)."""
+    bottom = np.asarray(params.bottom_parasitic, dtype=float)
+    return bottom if bottom.ndim else DRIVEN_UNITS * bottom
 
 
 def track_levels():
@@ -159,13 +171,13 @@ def side_totals(params, caps):
 
 
 def alphas(params, caps=None):
-    caps = nominal_caps() if caps is None else caps
+    caps = array_caps(params) if caps is None else caps
     return caps.sum(axis=-1) / side_totals(params, caps)
 
 
 def plate_shift(levels, params, caps=None):
     """Top-plate move of each side from its sampled value (V), shape levels.shape[:-1]."""
-    caps = nominal_caps() if caps is None else caps
+    caps = array_caps(params) if caps is None else caps
     volts = level_volts(params)
     moved = volts[levels] - volts[track_levels()]
     return (moved * caps).sum(axis=-1) / side_totals(params, caps)
@@ -186,7 +198,7 @@ def convert(inputs, params, caps=None, seed=NOISE_SEED, noise=True):
     (n, 10, 2). With noise set, comparator noise (an estimate from .noise) and, where
     params.ktc is set, kT/C are drawn from a fixed seed.
     """
-    caps = nominal_caps() if caps is None else caps
+    caps = array_caps(params) if caps is None else caps
     inputs = np.atleast_1d(np.asarray(inputs, dtype=float))
     count = len(inputs)
     rng = np.random.default_rng(seed)
@@ -226,7 +238,7 @@ def state_charges(levels, params, caps=None):
     returned VCM charge, which is how the capacitor-splitting paper's VCM share (Section 2.1)
     is counted.
     """
-    caps = nominal_caps() if caps is None else caps
+    caps = array_caps(params) if caps is None else caps
     levels = np.asarray(levels)
     volts = level_volts(params)
     before = levels[:, :-1]
@@ -241,7 +253,7 @@ def state_charges(levels, params, caps=None):
     at_vcm = after == VCM
     vref_charge = np.where(at_vref, group_charge, 0.0).sum(axis=(-1, -2))
     vcm_charge = np.where(at_vcm, group_charge, 0.0).sum(axis=(-1, -2))
-    lifted = np.where(moved & (step > 0), step * DRIVEN_UNITS * params.bottom_parasitic, 0.0)
+    lifted = np.where(moved & (step > 0), step * bottom_farads(params), 0.0)
     vref_charge = vref_charge + np.where(at_vref, lifted, 0.0).sum(axis=(-1, -2))
     vcm_charge = vcm_charge + np.where(at_vcm, lifted, 0.0).sum(axis=(-1, -2))
 
@@ -466,6 +478,11 @@ def read_params(path):
                 if not isinstance(value, dict) or sorted(map(_number_key, value)) != list(OFFSET_COMMON_MODES):
                     raise ParamsError(f"offset_v must map common modes {OFFSET_COMMON_MODES} to volts")
                 value = {_number_key(mode): _number(f"offset_v[{mode}]", offset) for mode, offset in value.items()}
+        elif name in ("group_caps", "bottom_parasitic") and isinstance(value, list):
+            value = _groups(name, value)
+        elif name == "group_caps":
+            if value is not None:
+                raise ParamsError("group_caps must be null or 2 lists of 16 numbers")
         elif name == "driver_charge":
             if value is not None:
                 if not isinstance(value, dict) or any(key not in TRANSITIONS for key in value):
@@ -479,9 +496,17 @@ def read_params(path):
         if values[name] <= 0:
             raise ParamsError(f"{name} must be positive")
     for name in ("cp_p", "cp_n", "bottom_parasitic", "noise_v_rms", "kick_charge", "unit_sigma"):
-        if values[name] < 0:
+        if np.any(np.asarray(values[name]) < 0):
             raise ParamsError(f"{name} must not be negative")
     return Params(**values)
+
+
+def _groups(name, value):
+    """A 2 x 16 list of finite numbers, P side first."""
+    if len(value) != 2 or any(not isinstance(side, list) or len(side) != GROUPS for side in value):
+        raise ParamsError(f"{name} must be 2 lists of {GROUPS} numbers")
+    return [[_number(f"{name}[{side}][{group}]", number) for group, number in enumerate(row)]
+            for side, row in enumerate(value)]
 
 
 def _number_key(text):

@@ -280,6 +280,30 @@ class EnergyTest(unittest.TestCase):
         loaded = falsar.state_charges(np.stack([up, middle])[None], ideal(bottom_parasitic=0.1 * CU))[2][0, 1]
         self.assertEqual(loaded, plain)
 
+    def test_bottom_parasitic_of_each_group(self):
+        before = falsar.track_levels()
+        up = before.copy()
+        up[0, 0] = falsar.VREF
+        table = np.stack([before, up])[None]
+        groups = np.zeros((2, falsar.GROUPS))
+        groups[0, 0] = 2.0 * CU
+        plain = falsar.state_charges(table, ideal())[0][0, 1]
+        loaded = falsar.state_charges(table, ideal(bottom_parasitic=groups.tolist()))[0][0, 1]
+        self.assertAlmostEqual((loaded - plain) / CU, 2.0)
+        groups[0, 0], groups[1, 0] = 0.0, 2.0 * CU
+        loaded = falsar.state_charges(table, ideal(bottom_parasitic=groups.tolist()))[0][0, 1]
+        self.assertAlmostEqual((loaded - plain) / CU, 0.0)
+
+    def test_group_caps_of_the_array_in_use(self):
+        nominal = falsar.code_energies(ideal())["total"]
+        given = falsar.code_energies(ideal(group_caps=falsar.nominal_caps().tolist()))["total"]
+        np.testing.assert_allclose(given, nominal)
+        heavier = falsar.nominal_caps()
+        heavier[0, 0] *= 1.02
+        codes = falsar.convert([0.26, 0.24], ideal(group_caps=heavier.tolist()), noise=False)["codes"]
+        plain = falsar.convert([0.26, 0.24], ideal(), noise=False)["codes"]
+        self.assertFalse(np.array_equal(codes, plain))
+
     def test_driver_charge_by_transition(self):
         before = falsar.track_levels()
         after = before.copy()
@@ -380,10 +404,19 @@ class CommandTest(unittest.TestCase):
     def good(self):
         return {
             "vref": 1.0, "vcm": 0.5, "temperature": 85.0, "cu": CU, "cp_p": COUNT_CP, "cp_n": COUNT_CP,
-            "bottom_parasitic": 0.0, "offset_v": {"0": 1e-3, "0.25": 1e-3, "0.5": 1e-3},
+            "bottom_parasitic": 0.0, "group_caps": None, "offset_v": {"0": 1e-3, "0.25": 1e-3, "0.5": 1e-3},
             "noise_v_rms": 2.4e-4, "ktc": True, "driver_charge": {"vss_vref": 0.0}, "kick_charge": 0.0,
             "unit_sigma": 0.01, "order": "built",
         }
+
+    def test_group_lists_must_be_two_by_sixteen(self):
+        for value in ([[1.0] * 16], [[1.0] * 16, [1.0] * 15], [[1.0] * 16, ["x"] * 16], 3.0):
+            values = self.good()
+            values["group_caps"] = value
+            self.assertEqual(self.run_model(self.write(json.dumps(values))).returncode, 1, value)
+        values = self.good()
+        values["bottom_parasitic"] = [[0.0] * 16, [-1e-15] * 16]
+        self.assertEqual(self.run_model(self.write(json.dumps(values))).returncode, 1)
 
     def test_figures(self):
         result = self.run_model(self.write(json.dumps(self.good())))
