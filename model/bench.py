@@ -22,6 +22,9 @@ STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/
 # the comparator decks divide by this LSB at the top plates (2*alpha*VREF/1024 with the 30 fF Cp budget)
 DECK_LSB_V = 1.883e-3
 
+# comparator_offset prints this where no transition lies inside its bracket
+OFFSET_NOT_FOUND_LSB = 1000
+
 # units of each side held at VREF while comparator_kickback measures its charge a comparison
 KICK_UNITS_AT_VREF = 64
 
@@ -146,6 +149,8 @@ def block_params(runs, temperature, vref, vcm):
     unit = {side: ratio[f"unit_{side}_ff"] * 1e-15 for side in "pn"}
     cu = (unit["p"] + unit["n"]) / 2
     offsets = runs["comparator_offset"]
+    if any(abs(value) >= OFFSET_NOT_FOUND_LSB for value in offsets.values()):
+        raise BenchError(f"comparator_offset found no threshold inside its bracket: {offsets}")
     return falsar.Params(
         vref=vref,
         vcm=vcm,

@@ -76,6 +76,10 @@ class Parameters(unittest.TestCase):
         self.assertAlmostEqual(params.group_caps[0][0], 32.0)
         self.assertTrue(params.ktc)
 
+    def test_offset_outside_the_bracket_fails(self):
+        with self.assertRaises(bench.BenchError):
+            bench.block_params(block_runs(comparator_offset={"offset_cm250_lsb": 1000}), 27.0, 1.0, 0.5)
+
     def test_unequal_units_keep_each_side(self):
         params = bench.block_params(block_runs(cdac_ratio={"unit_p_ff": 6.0, "unit_n_ff": 7.0}), 27.0, 1.0, 0.5)
         self.assertAlmostEqual(params.cu, 6.5e-15)
