@@ -343,7 +343,6 @@ module logic_bench;
         convert(middle_of(code), code, rate_fast);
       end
       last_result;
-      $dumpoff;
       $dumpflush;
       summary;
     end
