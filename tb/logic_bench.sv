@@ -127,6 +127,11 @@ module logic_bench;
   bit  floating = 1'b0;
   int  expected_code;
   bit  expected_valid = 1'b0;
+  bit  expected_fast;
+  bit  seen_fast[1024];
+  bit  seen_low[1024];
+  int  rate_changes = 0;
+  bit  previous_fast = 1'b1;
 
   function automatic real top_volts(input int side);
     if (!floating) return side == 0 ? VCM + input_difference / 2 : VCM - input_difference / 2;
@@ -145,6 +150,9 @@ module logic_bench;
       floating = 1'b1;
       expected_code = input_code;
       expected_valid = 1'b1;
+      expected_fast = fast;
+      if (fast != previous_fast) rate_changes++;
+      previous_fast = fast;
     end
 
   always @(posedge SAMPLE) floating = 1'b0;
@@ -184,6 +192,10 @@ module logic_bench;
       if (cycle == 0 && expected_valid) begin
         check(DRDY === 1'b1, "no DRDY in cycle 0 after a conversion");
         check(DOUT === expected_code[9:0], $sformatf("DOUT %0d, expected %0d", DOUT, expected_code));
+        if (DOUT === expected_code[9:0]) begin
+          if (expected_fast) seen_fast[expected_code] = 1'b1;
+          else seen_low[expected_code] = 1'b1;
+        end
         expected_valid = 1'b0;
         conversions++;
       end else begin
@@ -376,6 +388,13 @@ module logic_bench;
     end
 
     last_result;
+
+    // every code met at both rates, and the rate changed between conversions
+    for (int code = 0; code < 1024; code++) begin
+      check(seen_fast[code], $sformatf("code %0d never converted in the fast range", code));
+      check(seen_low[code], $sformatf("code %0d never converted in the low-power range", code));
+    end
+    check(rate_changes >= 50, $sformatf("only %0d rate changes between conversions", rate_changes));
     summary;
   end
 
