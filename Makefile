@@ -3,7 +3,7 @@ CORNERS := tt ss ff
 
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all cells gds gmid logic logic-check logic-activity test convert mismatch crossings png clean
+.PHONY: all cells gds gmid logic test convert mismatch crossings png clean
 
 all: cells gds gmid logic
 
@@ -50,6 +50,11 @@ build/cosim/sar_ctrl.vvp: rtl/sar_ctrl.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
+test:
+	$(PYTHON) -m unittest discover -s tests -t . -v
+
+.PHONY: logic-check logic-activity
+
 # the logic bench and reset test, as the logic command bench runs them
 logic-check:
 	$(PYTHON) tb/run_logic.py
@@ -59,9 +64,6 @@ logic-activity: build/logic/sar_ctrl_fast.vcd build/logic/sar_ctrl_low.vcd
 
 build/logic/sar_ctrl_%.vcd: tb/logic_bench.sv tb/run_logic.py rtl/sar_ctrl.sv
 	$(PYTHON) tb/run_logic.py --activity $* $@
-
-test:
-	$(PYTHON) -m unittest discover -s tests -t . -v
 
 convert: all
 	signoff sim signoff/falsar.toml convert --corner tt --at fast=1
