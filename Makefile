@@ -57,6 +57,18 @@ rules: gds
 test:
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
+.PHONY: logic-check logic-activity
+
+# the logic bench and reset test, as the logic command bench runs them
+logic-check:
+	$(PYTHON) tb/run_logic.py
+
+# switching activity of sar_ctrl over a sine of codes at each rate, scope logic_bench/dut
+logic-activity: build/logic/sar_ctrl_fast.vcd build/logic/sar_ctrl_low.vcd
+
+build/logic/sar_ctrl_%.vcd: tb/logic_bench.sv tb/run_logic.py rtl/sar_ctrl.sv
+	$(PYTHON) tb/run_logic.py --activity $* $@
+
 convert: all
 	signoff sim signoff/falsar.toml convert --corner tt --at fast=1
 
