@@ -25,6 +25,9 @@ DECK_LSB_V = 1.883e-3
 # comparator_offset prints this where no transition lies inside its bracket
 OFFSET_NOT_FOUND_LSB = 1000
 
+# an L half falling from VREF to VSS moves its top plate by about VREF/2
+STEP_LEAST_V = 0.1
+
 # units of each side held at VREF while comparator_kickback measures its charge a comparison
 KICK_UNITS_AT_VREF = 64
 
@@ -34,7 +37,9 @@ GROUPS = 16
 ARRAY_BLOCKS = {
     "cdac_cp": ["cu_ff", "cp_p_ff", "cp_n_ff"],
     "cdac_ratio": ["unit_p_ff", "unit_n_ff"] + [f"ratio_{side}{group}" for side in "pn" for group in range(GROUPS)]
-                  + [f"wire_{side}{group}" for side in "pn" for group in range(GROUPS)],
+                  + [f"wire_{side}{group}" for side in "pn" for group in range(GROUPS)]
+                  + [f"cross_{side}{group}" for side in "pn" for group in range(GROUPS)],
+    "cdac_step": ["step_p", "step_n", "step_p_other", "step_n_other"],
 }
 BLOCKS = {
     "driver3_charge": [f"extra_{name}_fc" for name in TRANSITIONS],
@@ -148,9 +153,22 @@ def block_params(runs, temperature, vref, vcm):
     cdac, ratio = runs["cdac_cp"], runs["cdac_ratio"]
     unit = {side: ratio[f"unit_{side}_ff"] * 1e-15 for side in "pn"}
     cu = (unit["p"] + unit["n"]) / 2
+    step = runs["cdac_step"]
+    if min(-step["step_p"], -step["step_n"]) < STEP_LEAST_V:
+        raise BenchError(f"cdac_step's L-half steps are too small to scale by: {step}")
     offsets = runs["comparator_offset"]
     if any(abs(value) >= OFFSET_NOT_FOUND_LSB for value in offsets.values()):
         raise BenchError(f"comparator_offset found no threshold inside its bracket: {offsets}")
+    caps = {side: [ratio[f"ratio_{side}{group}"] * unit[side] / cu for group in range(GROUPS)] for side in "pn"}
+    cross = {side: [ratio[f"cross_{side}{group}"] * unit[side] / cu for group in range(GROUPS)] for side in "pn"}
+    totals = {"p": sum(caps["p"]) * cu + cdac["cp_p_ff"] * 1e-15, "n": sum(caps["n"]) * cu + cdac["cp_n_ff"] * 1e-15}
+
+    # what an L half's step leaves on the other top plate beyond its own bottom plates' coupling
+    # is the coupling of the two top plates themselves
+    def coupling(side, other):
+        through_bottoms = sum(cross[side][8:]) * cu * vref / totals[other]
+        return (step[f"step_{side}_other"] + through_bottoms) / step[f"step_{side}"]
+
     return falsar.Params(
         vref=vref,
         vcm=vcm,
@@ -158,7 +176,9 @@ def block_params(runs, temperature, vref, vcm):
         cu=cu,
         cp_p=cdac["cp_p_ff"] * 1e-15,
         cp_n=cdac["cp_n_ff"] * 1e-15,
-        group_caps=[[ratio[f"ratio_{side}{group}"] * unit[side] / cu for group in range(GROUPS)] for side in "pn"],
+        coupling=(coupling("p", "n"), coupling("n", "p")),
+        group_caps=[caps["p"], caps["n"]],
+        group_cross=[cross["p"], cross["n"]],
         bottom_parasitic=[[ratio[f"wire_{side}{group}"] * unit[side] for group in range(GROUPS)] for side in "pn"],
         offset_v={mode: offsets[name] * DECK_LSB_V for mode, name in
                   ((0.0, "offset_cm0_lsb"), (0.25, "offset_cm250_lsb"), (0.5, "offset_cm500_lsb"))},

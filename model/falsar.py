@@ -61,6 +61,8 @@ class Params:
     cp_n: float = 0.0  # top-plate parasitic, N side (F)
     bottom_parasitic: object = 0.0  # bottom-plate capacitance to ground a driven unit, or of each group as 2 x 16 (F)
     group_caps: Optional[list] = None  # capacitance of each group of both sides as 2 x 16 (Cu), None for nominal
+    coupling: tuple = (0.0, 0.0)  # share of the P, then the N, top plate's own move that the other plate follows
+    group_cross: Optional[list] = None  # coupling of each group's bottom plate to the other top plate, 2 x 16 (Cu)
     offset_v: Optional[dict] = None  # comparator offset at common mode 0, 0.25, 0.5 V (V), None for none
     noise_v_rms: float = 0.0  # comparator input-referred noise, an estimate from .noise (V rms)
     ktc: bool = False  # sampled kT/C noise on both top plates
@@ -170,6 +172,24 @@ def side_totals(params, caps):
     return caps.sum(axis=-1) + np.array([params.cp_p, params.cp_n]) / params.cu
 
 
+def coupled(own, params):
+    """Top-plate moves with each plate also following the other's own move, shape own.shape."""
+    return own + (own * np.asarray(params.coupling, dtype=float))[..., ::-1]
+
+
+def crossed(moved, totals, params):
+    """Top-plate moves from the other side's bottom plates (V), for bottom moves shaped (..., 2, 16)."""
+    if params.group_cross is None:
+        return 0.0
+    return (moved * np.asarray(params.group_cross, dtype=float)).sum(axis=-1)[..., ::-1] / totals
+
+
+def move(moved, params, caps):
+    """Top-plate move of each side (V) for bottom-plate moves shaped (..., 2, 16)."""
+    totals = side_totals(params, caps)
+    return coupled((moved * caps).sum(axis=-1) / totals, params) + crossed(moved, totals, params)
+
+
 def alphas(params, caps=None):
     caps = array_caps(params) if caps is None else caps
     return caps.sum(axis=-1) / side_totals(params, caps)
@@ -179,8 +199,7 @@ def plate_shift(levels, params, caps=None):
     """Top-plate move of each side from its sampled value (V), shape levels.shape[:-1]."""
     caps = array_caps(params) if caps is None else caps
     volts = level_volts(params)
-    moved = volts[levels] - volts[track_levels()]
-    return (moved * caps).sum(axis=-1) / side_totals(params, caps)
+    return move(volts[levels] - volts[track_levels()], params, caps)
 
 
 def comparator_offset(common_mode, params):
@@ -244,7 +263,7 @@ def state_charges(levels, params, caps=None):
     before = levels[:, :-1]
     after = levels[:, 1:]
     step = volts[after] - volts[before]
-    shift = (step * caps).sum(axis=-1) / side_totals(params, caps)
+    shift = move(step, params, caps)
     group_charge = caps * params.cu * (step - shift[..., None])
     moved = after != before
 
@@ -351,7 +370,8 @@ def transitions(params, caps, order=None):
     volts = level_volts(params)
     moved = volts[node] - volts[track_levels()]
     totals = side_totals(params, caps)
-    shift = np.einsum("ksg,asg->aks", moved, caps) / totals[:, None, :]
+    shift = coupled(np.einsum("ksg,asg->aks", moved, caps) / totals[:, None, :], params)
+    shift = shift + crossed(moved[None], totals[:, None, :], params)
     common = params.vcm + shift.mean(axis=-1)
     return -(shift[..., 0] - shift[..., 1]) - comparator_offset(common, params)
 
@@ -478,11 +498,15 @@ def read_params(path):
                 if not isinstance(value, dict) or sorted(map(_number_key, value)) != list(OFFSET_COMMON_MODES):
                     raise ParamsError(f"offset_v must map common modes {OFFSET_COMMON_MODES} to volts")
                 value = {_number_key(mode): _number(f"offset_v[{mode}]", offset) for mode, offset in value.items()}
-        elif name in ("group_caps", "bottom_parasitic") and isinstance(value, list):
+        elif name == "coupling":
+            if not isinstance(value, list) or len(value) != 2:
+                raise ParamsError("coupling must be a list of 2 numbers, P then N")
+            value = tuple(_number(f"coupling[{side}]", share) for side, share in enumerate(value))
+        elif name in ("group_caps", "group_cross", "bottom_parasitic") and isinstance(value, list):
             value = _groups(name, value)
-        elif name == "group_caps":
+        elif name in ("group_caps", "group_cross"):
             if value is not None:
-                raise ParamsError("group_caps must be null or 2 lists of 16 numbers")
+                raise ParamsError(f"{name} must be null or 2 lists of 16 numbers")
         elif name == "driver_charge":
             if value is not None:
                 if not isinstance(value, dict) or any(key not in TRANSITIONS for key in value):

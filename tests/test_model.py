@@ -304,6 +304,34 @@ class EnergyTest(unittest.TestCase):
         plain = falsar.convert([0.26, 0.24], ideal(), noise=False)["codes"]
         self.assertFalse(np.array_equal(codes, plain))
 
+    def test_coupling_moves_the_other_plate(self):
+        before = falsar.track_levels()
+        after = before.copy()
+        after[0, falsar.HALF:] = falsar.VSS
+        plain = falsar.plate_shift(after[None], ideal())[0]
+        shared = falsar.plate_shift(after[None], ideal(coupling=(0.01, 0.03)))[0]
+        self.assertAlmostEqual(plain[1], 0.0)
+        self.assertAlmostEqual(shared[0], plain[0])
+        self.assertAlmostEqual(shared[1], 0.01 * plain[0])
+        after = before.copy()
+        after[1, falsar.HALF:] = falsar.VSS
+        shared = falsar.plate_shift(after[None], ideal(coupling=(0.01, 0.03)))[0]
+        self.assertAlmostEqual(shared[0], 0.03 * shared[1])
+
+    def test_cross_coupling_of_bottom_plates(self):
+        before = falsar.track_levels()
+        after = before.copy()
+        after[1, falsar.HALF] = falsar.VSS
+        cross = np.zeros((2, falsar.GROUPS))
+        cross[1, falsar.HALF] = 0.5
+        plain = falsar.plate_shift(after[None], ideal())[0]
+        shared = falsar.plate_shift(after[None], ideal(group_cross=cross.tolist()))[0]
+        totals = falsar.side_totals(ideal(), falsar.nominal_caps())
+        self.assertAlmostEqual(shared[1], plain[1])
+        self.assertAlmostEqual(shared[0], -0.5 * 1.0 / totals[0])
+        codes = falsar.transitions(ideal(group_cross=cross.tolist()), falsar.nominal_caps()[None])
+        self.assertFalse(np.allclose(codes, falsar.transitions(ideal(), falsar.nominal_caps()[None])))
+
     def test_driver_charge_by_transition(self):
         before = falsar.track_levels()
         after = before.copy()
@@ -404,7 +432,7 @@ class CommandTest(unittest.TestCase):
     def good(self):
         return {
             "vref": 1.0, "vcm": 0.5, "temperature": 85.0, "cu": CU, "cp_p": COUNT_CP, "cp_n": COUNT_CP,
-            "bottom_parasitic": 0.0, "group_caps": None, "offset_v": {"0": 1e-3, "0.25": 1e-3, "0.5": 1e-3},
+            "bottom_parasitic": 0.0, "group_caps": None, "coupling": [0.0, 0.0], "group_cross": None, "offset_v": {"0": 1e-3, "0.25": 1e-3, "0.5": 1e-3},
             "noise_v_rms": 2.4e-4, "ktc": True, "driver_charge": {"vss_vref": 0.0}, "kick_charge": 0.0,
             "unit_sigma": 0.01, "order": "built",
         }
@@ -413,6 +441,10 @@ class CommandTest(unittest.TestCase):
         for value in ([[1.0] * 16], [[1.0] * 16, [1.0] * 15], [[1.0] * 16, ["x"] * 16], 3.0):
             values = self.good()
             values["group_caps"] = value
+            self.assertEqual(self.run_model(self.write(json.dumps(values))).returncode, 1, value)
+        for value in ([0.01], [0.01, "x"], 0.01):
+            values = self.good()
+            values["coupling"] = value
             self.assertEqual(self.run_model(self.write(json.dumps(values))).returncode, 1, value)
         values = self.good()
         values["bottom_parasitic"] = [[0.0] * 16, [-1e-15] * 16]

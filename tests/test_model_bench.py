@@ -17,9 +17,11 @@ def block_runs(**changes):
     for side in "pn":
         ratio.update({f"ratio_{side}{group}": weights[group] for group in range(GROUPS)})
         ratio.update({f"wire_{side}{group}": 0.0 for group in range(GROUPS)})
+        ratio.update({f"cross_{side}{group}": 0.0 for group in range(GROUPS)})
     ratio["wire_p0"] = 20.0
     runs = {
         "cdac_cp": {"cu_ff": 6.3, "cp_p_ff": 30.0, "cp_n_ff": 31.0},
+        "cdac_step": {"step_p": -0.48, "step_n": -0.47, "step_p_other": -0.0024, "step_n_other": -0.0047},
         "cdac_ratio": ratio,
         "driver3_charge": {f"extra_{name}_fc": 0.0 for name in bench.TRANSITIONS},
         "comparator_kickback": {"kick_comparison_fc": 6.4},
@@ -75,10 +77,24 @@ class Parameters(unittest.TestCase):
         self.assertEqual(params.bottom_parasitic[1][0], 0.0)
         self.assertAlmostEqual(params.group_caps[0][0], 32.0)
         self.assertTrue(params.ktc)
+        self.assertAlmostEqual(params.coupling[0], 0.005)
+        self.assertAlmostEqual(params.coupling[1], 0.01)
+
+    def test_coupling_leaves_out_the_bottom_plates_share(self):
+        # 128 units of 6.5 fF and 31 fF of Cp on N: 1.0 fF from P's L half moves N by 1.0/863 V
+        runs = block_runs(cdac_ratio={"cross_p8": 1.0 / 6.5})
+        params = bench.block_params(runs, 27.0, 1.0, 0.5)
+        self.assertAlmostEqual(params.coupling[0], (-0.0024 + 1.0 / 863.0) / -0.48)
+        self.assertAlmostEqual(params.coupling[1], 0.01)
+        self.assertAlmostEqual(params.group_cross[0][8], 1.0 / 6.5)
 
     def test_offset_outside_the_bracket_fails(self):
         with self.assertRaises(bench.BenchError):
             bench.block_params(block_runs(comparator_offset={"offset_cm250_lsb": 1000}), 27.0, 1.0, 0.5)
+
+    def test_missing_step_fails(self):
+        with self.assertRaises(bench.BenchError):
+            bench.block_params(block_runs(cdac_step={"step_p": 0.0}), 27.0, 1.0, 0.5)
 
     def test_unequal_units_keep_each_side(self):
         params = bench.block_params(block_runs(cdac_ratio={"unit_p_ff": 6.0, "unit_n_ff": 7.0}), 27.0, 1.0, 0.5)

@@ -69,6 +69,15 @@ def main():
         out.append(f".meas tran c_{name} param='q_{name}*1e15/({side}_high-{side}_low)'")
 
     out.append("")
+    out.append("* each bottom plate's coupling to the other side's top plate while that one is ramped")
+    other = {"p": "n", "n": "p"}
+    for net in nets:
+        name = net[1:]
+        side = other[name[0]]
+        out.append(f".meas tran qx_{name} integ i(vsense_{name}) {window[side]}")
+        out.append(f".meas tran cx_{name} param='qx_{name}*1e15/({side}_high-{side}_low)'")
+
+    out.append("")
     out.append("* each group over its side's mean unit, and the error in units")
     for side in "pn":
         total = "+".join(f"c_{side}{index}" for index in range(16))
@@ -79,6 +88,7 @@ def main():
         for index in range(16):
             name = f"{side}{index}"
             out.append(f".meas tran ratio_{name} param='c_{name}/unit_{side}_ff'")
+            out.append(f".meas tran cross_{name} param='cx_{name}/unit_{side}_ff'")
             out.append(f".meas tran error_{name} param='abs(ratio_{name}-{NOMINAL[index]})'")
             errors.append(f"error_{name}")
     out.append(f".meas tran ratio_error_units param='{largest(errors)}'")
