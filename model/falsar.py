@@ -397,7 +397,8 @@ def linearity_errors(edges):
 
 def linearity(params, arrays=MISMATCH_ARRAYS, seed=MISMATCH_SEED, sides=2, order=None):
     """Largest rms DNL, INL (least-squares line) and INL (endpoint line) over codes, in LSB."""
-    caps = draw_arrays(arrays, params.unit_sigma, seed, sides)
+    # each draw spreads around the array in use
+    caps = draw_arrays(arrays, params.unit_sigma, seed, sides) + (array_caps(params) - nominal_caps())
     errors = linearity_errors(transitions(params, caps, order))
     return {name: largest_rms(values) for name, values in errors.items()}
 
@@ -424,6 +425,22 @@ def test_inputs(params, caps=None):
     return result["codes"], energies(result["levels"], params, caps)["total"]
 
 
+def energy_parts(params):
+    """Mean whole-conversion energy over codes (Cu·VREF²) as each charge is added in turn."""
+    steps = [
+        ("capacitors", dict(bottom_parasitic=0.0, driver_charge=None, kick_charge=0.0)),
+        ("bottom_parasitic", dict(driver_charge=None, kick_charge=0.0)),
+        ("driver", dict(kick_charge=0.0)),
+        ("kickback", {}),
+    ]
+    parts, before = {}, 0.0
+    for name, changes in steps:
+        total = float(code_energies(dataclasses.replace(params, **changes))["total"].mean())
+        parts[name] = total - before
+        before = total
+    return parts
+
+
 def figures(params):
     """Every figure of the command line, as (name, value) pairs."""
     other = ORDERS[1 - ORDERS.index(params.order)]
@@ -441,6 +458,7 @@ def figures(params):
         ]
         if not suffix:
             lines.append(("sndr_db", sndr(chosen)))
+            lines += [(f"energy_{name}_cvref2", value) for name, value in energy_parts(chosen).items()]
         errors = linearity(chosen)
         lines += [
             (f"dnl_rms_lsb{suffix}", errors["dnl"]),

@@ -332,6 +332,24 @@ class EnergyTest(unittest.TestCase):
         codes = falsar.transitions(ideal(group_cross=cross.tolist()), falsar.nominal_caps()[None])
         self.assertFalse(np.allclose(codes, falsar.transitions(ideal(), falsar.nominal_caps()[None])))
 
+    def test_energy_parts_add_up(self):
+        params = ideal(cp_p=COUNT_CP, cp_n=COUNT_CP, bottom_parasitic=0.1 * CU, kick_charge=0.01 * CU,
+                       driver_charge={"vcm_vref": 0.5 * CU})
+        parts = falsar.energy_parts(params)
+        self.assertAlmostEqual(parts["capacitors"], 39.46, delta=0.05)
+        self.assertAlmostEqual(sum(parts.values()), falsar.code_energies(params)["total"].mean())
+        self.assertGreater(parts["bottom_parasitic"], 0.5)
+        self.assertGreater(parts["driver"], 0.5)
+        self.assertGreater(parts["kickback"], 0.1)
+        self.assertEqual(falsar.energy_parts(ideal())["kickback"], 0.0)
+
+    def test_linearity_spreads_around_the_array_in_use(self):
+        heavier = falsar.nominal_caps()
+        heavier[0, falsar.HALF] += 0.3
+        plain = falsar.linearity(ideal(), arrays=20)
+        shifted = falsar.linearity(ideal(group_caps=heavier.tolist()), arrays=20)
+        self.assertGreater(shifted["dnl"], plain["dnl"] + 0.1)
+
     def test_driver_charge_by_transition(self):
         before = falsar.track_levels()
         after = before.copy()
