@@ -3,7 +3,7 @@ CORNERS := tt ss ff
 
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all cells gds gmid logic test convert mismatch crossings png clean
+.PHONY: all cells gds gmid logic test convert mismatch crossings png clean flow flow-check
 
 all: cells gds gmid logic
 
@@ -49,6 +49,20 @@ logic: build/cosim/sar_ctrl.vvp
 build/cosim/sar_ctrl.vvp: rtl/sar_ctrl.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
+
+# the stock flow follows only its own stages, so a change to its inputs starts it afresh
+FLOW_WORK := build/flow/sar_ctrl
+FLOW_FINAL := $(FLOW_WORK)/results/ihp-sg13g2/sar_ctrl/base/6_final.odb
+
+flow: $(FLOW_FINAL)
+
+$(FLOW_FINAL): rtl/sar_ctrl.sv flow/run.sh flow/config.mk flow/constraint.sdc flow/make_tracks.tcl \
+		flow/fastroute.tcl
+	rm -rf $(FLOW_WORK)/results $(FLOW_WORK)/logs $(FLOW_WORK)/reports $(FLOW_WORK)/objects
+	flow/run.sh || { rm -f $@; exit 1; }
+
+flow-check: flow
+	$(PYTHON) flow/flow_check.py
 
 test:
 	$(PYTHON) -m unittest discover -s tests -t . -v
