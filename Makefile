@@ -3,7 +3,7 @@ CORNERS := tt ss ff
 
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all cells gds gmid logic test convert mismatch crossings png clean flow flow-check
+.PHONY: all cells gds gmid logic test convert mismatch crossings png clean flow flow-check power-report
 
 all: cells gds gmid logic
 
@@ -63,6 +63,16 @@ $(FLOW_FINAL): rtl/sar_ctrl.sv flow/run.sh flow/config.mk flow/constraint.sdc fl
 
 flow-check: flow
 	$(PYTHON) flow/flow_check.py
+
+# switching activity from the logic bench, the routed netlist at the typical corner
+POWER_VCD_FAST ?= build/logic/sar_ctrl_fast.vcd
+POWER_VCD_LOW ?= build/logic/sar_ctrl_low.vcd
+POWER_SCOPE ?= tb/dut
+
+power-report: $(FLOW_WORK)/power_fast.rpt
+
+$(FLOW_WORK)/power_fast.rpt: $(FLOW_FINAL) flow/power.sh flow/power.tcl $(POWER_VCD_FAST) $(POWER_VCD_LOW)
+	flow/power.sh $(POWER_VCD_FAST) $(POWER_VCD_LOW) $(POWER_SCOPE)
 
 test:
 	$(PYTHON) -m unittest discover -s tests -t . -v

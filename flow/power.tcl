@@ -1,4 +1,10 @@
 set results $::env(RESULTS)
+foreach file [list $results/6_final.v $results/6_final.spef $::env(VCD)] {
+  if { ![file readable $file] } {
+    puts stderr "power: $file cannot be read"
+    exit 1
+  }
+}
 
 read_liberty $::env(LIBERTY)
 read_verilog $results/6_final.v
@@ -10,5 +16,5 @@ read_spef $results/6_final.spef
 
 read_vcd -scope $::env(SCOPE) $::env(VCD)
 
-report_power > $::env(REPORT)
+report_power -digits 4 > $::env(REPORT)
 report_power -instances [get_cells *] > $::env(REPORT).instances
