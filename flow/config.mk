@@ -22,6 +22,9 @@ export HOLD_SLACK_MARGIN = 0.15
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
+# The tree builder otherwise picks buf_16 leaves, which drew more than a third of the logic power.
+export CTS_BUF_LIST = sg13g2_buf_1 sg13g2_buf_2 sg13g2_buf_4
+
 # routing grid on the cells' own pitch
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
