@@ -59,7 +59,8 @@ flow: $(FLOW_FINAL)
 $(FLOW_FINAL): rtl/sar_ctrl.sv flow/run.sh flow/config.mk flow/constraint.sdc flow/make_tracks.tcl \
 		flow/fastroute.tcl
 	rm -rf $(FLOW_WORK)/results $(FLOW_WORK)/logs $(FLOW_WORK)/reports $(FLOW_WORK)/objects
-	flow/run.sh || { rm -f $@; exit 1; }
+	mkdir -p $(FLOW_WORK)
+	flow/run.sh > $(FLOW_WORK)/flow.log 2>&1 || { tail -n 40 $(FLOW_WORK)/flow.log; rm -f $@; exit 1; }
 
 flow-check: flow
 	$(PYTHON) flow/flow_check.py

@@ -19,4 +19,3 @@ close $report
 
 report_checks -path_delay max -group_path_count 3 -format full_clock_expanded
 report_checks -path_delay min -group_path_count 3 -format full_clock_expanded
-report_checks -to [get_ports CLKC] -path_delay min_max
