@@ -20,7 +20,7 @@ export HOLD_SLACK_MARGIN = 0.15
 
 # clock tree within the Liberty fanout limit of 8
 export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+export CTS_BUF_DISTANCE = 50
 
 # The tree builder otherwise picks buf_16 leaves, which drew more than a third of the logic power.
 export CTS_BUF_LIST = sg13g2_buf_1 sg13g2_buf_2 sg13g2_buf_4
