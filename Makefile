@@ -3,7 +3,7 @@ CORNERS := tt ss ff
 
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all cells gds gmid logic test convert mismatch crossings png clean flow flow-check power-report
+.PHONY: all cells gds gmid logic test convert mismatch crossings png rules clean flow flow-check power-report
 
 all: cells gds gmid logic
 
@@ -50,6 +50,25 @@ build/cosim/sar_ctrl.vvp: rtl/sar_ctrl.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
+# the project's own measure of LU.b and the wide-metal spacing rules
+rules: gds
+	$(PYTHON_KLAYOUT) tools/rules.py build/gds/cdac_array.gds
+
+test:
+	$(PYTHON) -m unittest discover -s tests -t . -v
+
+.PHONY: logic-check logic-activity
+
+# the logic bench and reset test, as the logic command bench runs them
+logic-check:
+	$(PYTHON) tb/run_logic.py
+
+# switching activity of sar_ctrl over a sine of codes at each rate, scope logic_bench/dut
+logic-activity: build/logic/sar_ctrl_fast.vcd build/logic/sar_ctrl_low.vcd
+
+build/logic/sar_ctrl_%.vcd: tb/logic_bench.sv tb/run_logic.py rtl/sar_ctrl.sv
+	$(PYTHON) tb/run_logic.py --activity $* $@
+
 # the stock flow follows only its own stages, so a change to its inputs starts it afresh
 FLOW_WORK := build/flow/sar_ctrl
 FLOW_FINAL := $(FLOW_WORK)/results/ihp-sg13g2/sar_ctrl/base/6_final.odb
@@ -68,15 +87,12 @@ flow-check: flow
 # switching activity from the logic bench, the routed netlist at the typical corner
 POWER_VCD_FAST ?= build/logic/sar_ctrl_fast.vcd
 POWER_VCD_LOW ?= build/logic/sar_ctrl_low.vcd
-POWER_SCOPE ?= tb/dut
+POWER_SCOPE ?= logic_bench/dut
 
 power-report: $(FLOW_WORK)/power_fast.rpt
 
 $(FLOW_WORK)/power_fast.rpt: $(FLOW_FINAL) flow/power.sh flow/power.tcl $(POWER_VCD_FAST) $(POWER_VCD_LOW)
 	flow/power.sh $(POWER_VCD_FAST) $(POWER_VCD_LOW) $(POWER_SCOPE)
-
-test:
-	$(PYTHON) -m unittest discover -s tests -t . -v
 
 convert: all
 	signoff sim signoff/falsar.toml convert --corner tt --at fast=1
