@@ -84,9 +84,14 @@ $(FLOW_FINAL): rtl/sar_ctrl.sv flow/run.sh flow/config.mk flow/constraint.sdc fl
 flow-check: flow
 	$(PYTHON) flow/flow_check.py
 
-# switching activity from the logic bench, the routed netlist at the typical corner
-POWER_VCD_FAST ?= build/logic/sar_ctrl_fast.vcd
-POWER_VCD_LOW ?= build/logic/sar_ctrl_low.vcd
+# The logic bench runs around the routed netlist, so that every net carries its own activity.
+# An RTL dump (logic-activity) names only the ports of the routed netlist.
+$(FLOW_WORK)/activity_%.vcd: $(FLOW_FINAL) tb/logic_bench.sv flow/activity.sh
+	flow/activity.sh $* $@
+
+# the routed netlist at the typical corner
+POWER_VCD_FAST ?= $(FLOW_WORK)/activity_fast.vcd
+POWER_VCD_LOW ?= $(FLOW_WORK)/activity_low.vcd
 POWER_SCOPE ?= logic_bench/dut
 
 power-report: $(FLOW_WORK)/power_fast.rpt
