@@ -3,7 +3,7 @@ CORNERS := tt ss ff
 
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all cells gds gmid logic test convert mismatch crossings png rules clean
+.PHONY: all cells gds gmid logic test convert mismatch crossings png rules clean flow flow-check power-report
 
 all: cells gds gmid logic
 
@@ -68,6 +68,36 @@ logic-activity: build/logic/sar_ctrl_fast.vcd build/logic/sar_ctrl_low.vcd
 
 build/logic/sar_ctrl_%.vcd: tb/logic_bench.sv tb/run_logic.py rtl/sar_ctrl.sv
 	$(PYTHON) tb/run_logic.py --activity $* $@
+
+# the stock flow follows only its own stages, so a change to its inputs starts it afresh
+FLOW_WORK := build/flow/sar_ctrl
+FLOW_FINAL := $(FLOW_WORK)/results/ihp-sg13g2/sar_ctrl/base/6_final.odb
+
+flow: $(FLOW_FINAL)
+
+$(FLOW_FINAL): rtl/sar_ctrl.sv flow/run.sh flow/config.mk flow/constraint.sdc flow/make_tracks.tcl \
+		flow/fastroute.tcl
+	rm -rf $(FLOW_WORK)/results $(FLOW_WORK)/logs $(FLOW_WORK)/reports $(FLOW_WORK)/objects
+	mkdir -p $(FLOW_WORK)
+	flow/run.sh > $(FLOW_WORK)/flow.log 2>&1 || { tail -n 40 $(FLOW_WORK)/flow.log; rm -f $@; exit 1; }
+
+flow-check: flow
+	$(PYTHON) flow/flow_check.py
+
+# The logic bench runs around the routed netlist, so that every net carries its own activity.
+# An RTL dump (logic-activity) names only the ports of the routed netlist.
+$(FLOW_WORK)/activity_%.vcd: $(FLOW_FINAL) tb/logic_bench.sv flow/activity.sh
+	flow/activity.sh $* $@
+
+# the routed netlist at the typical corner
+POWER_VCD_FAST ?= $(FLOW_WORK)/activity_fast.vcd
+POWER_VCD_LOW ?= $(FLOW_WORK)/activity_low.vcd
+POWER_SCOPE ?= logic_bench/dut
+
+power-report: $(FLOW_WORK)/power_fast.rpt
+
+$(FLOW_WORK)/power_fast.rpt: $(FLOW_FINAL) flow/power.sh flow/power.tcl $(POWER_VCD_FAST) $(POWER_VCD_LOW)
+	flow/power.sh $(POWER_VCD_FAST) $(POWER_VCD_LOW) $(POWER_SCOPE)
 
 convert: all
 	signoff sim signoff/falsar.toml convert --corner tt --at fast=1
