@@ -50,9 +50,9 @@ build/cosim/sar_ctrl.vvp: rtl/sar_ctrl.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
-# the project's own measure of LU.b and the wide-metal spacing rules
-rules: gds
-	$(PYTHON_KLAYOUT) tools/rules.py build/gds/cdac_array.gds
+# the project's own measure of LU.b and the wide-metal spacing rules, on the drawn array and the routed logic
+rules: gds flow
+	$(PYTHON_KLAYOUT) tools/rules.py build/gds/cdac_array.gds $(FLOW_WORK)/results/ihp-sg13g2/sar_ctrl/base/6_final.gds
 
 test:
 	$(PYTHON) -m unittest discover -s tests -t . -v

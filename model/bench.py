@@ -214,12 +214,15 @@ def main():
     except (KeyError, ValueError) as error:
         print(f"model bench: the corner's environment is incomplete ({error})", file=sys.stderr)
         return 1
-    fast = env.get("SIGNOFF_FAST", "1")
-    if fast not in ("0", "1"):
-        print(f"model bench: SIGNOFF_FAST is {fast!r}, not 0 or 1", file=sys.stderr)
-        return 1
     if "SIGNOFF_FAST" not in env:
         print("model bench: no range given, so the fast range is modelled")
+    try:
+        fast = float(env.get("SIGNOFF_FAST", "1"))
+    except ValueError:
+        fast = None
+    if fast not in (0.0, 1.0):
+        print(f"model bench: SIGNOFF_FAST is {env.get('SIGNOFF_FAST')!r}, not 0 or 1", file=sys.stderr)
+        return 1
     fast = int(fast)
 
     arrays = {"extracted": (), "schematic": (SCHEMATIC_ARRAY,)}
