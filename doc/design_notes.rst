@@ -1033,3 +1033,54 @@ The pitch is now 3.44 µm, and the Metal5 bar that carries each series pair's mi
 out by 0.03 µm with its TopVia1 and TopMetal1 tab. The script then counts no violation, the
 array's DRC and LVS pass, and group_ratio and half_ratio give 0.054 to 0.065 and 0.037 to
 0.044 units (run ``build/runs/arr_pitch``). The array grew by 0.48 µm in each direction.
+
+Logic bench held the logic unreset
+----------------------------------
+
+The first run of ``tb/logic_bench.sv`` counted 32 failures, every group moving while SAMPLE was
+high at 31.25 ns. RST_N was declared with an initial value of 0, which Icarus sets without a
+falling edge, so sar_ctrl stayed unreset until its first clock edge. RST_N now starts unknown and
+is driven low at time 0.
+
+The bench was checked against slips made by hand on a scratch copy of ``rtl/sar_ctrl.sv``, one
+run each: the planted index slip of the differing-bits branch (1097 failures), DRDY one cycle
+late (4570), every L-half group through VCM in the return (7160), DOUT loaded one cycle early
+(4449) and the second return step also taken in cycle 14 (31459). Removing DOUT from the
+asynchronous reset gave 10 unknown output bits in the reset test. The bench runs the clock at
+50 % duty only.
+
+Logic flow
+----------
+
+Failures met while ``flow/`` was brought up on the stock flow for ihp-sg13g2:
+
+.. list-table::
+   :header-rows: 1
+
+   * - failure
+     - cause
+     - fix
+   * - STA-0110 in the timing script
+     - ``set_timing_derate`` takes -early or -late, not both
+     - two commands
+   * - slack printed as 0.0000
+     - the slack command used returns seconds
+     - ``worst_slack -max`` and ``-min``, in ns
+   * - ORD-2010 in the power script
+     - openroad's ``read_verilog`` needs the technology LEF
+     - the power script runs in sta
+   * - 80 pin activities annotated of the routed netlist
+     - an RTL dump names only the ports of the routed netlist
+     - the logic bench runs around the routed netlist and dumps every net
+   * - root clock buffer driving 16 leaves against the Liberty limit of 8
+     - at CTS_BUF_DISTANCE 100 the 212 µm die gave the root no extra level
+     - CTS_BUF_DISTANCE 50
+   * - clock tree of 60 µW at 16 MHz
+     - the default buffer list gave buf_16 leaves
+     - CTS_BUF_LIST of buf_1 to buf_4 (25 µW)
+
+The GDS that the flow writes has its pins on datatype 2 with their labels on datatype 25, and
+every pin shape also on datatype 0, so no copy is needed before KLayout reads it. KLayout's DRC
+and LVS of the routed GDS, an equivalence check of the routed netlist against the RTL and a
+timing-annotated gate-level simulation were not run. The routed netlist passed the logic bench
+in Icarus at both rates, with no failure.
