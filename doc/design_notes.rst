@@ -1084,3 +1084,58 @@ every pin shape also on datatype 0, so no copy is needed before KLayout reads it
 and LVS of the routed GDS, an equivalence check of the routed netlist against the RTL and a
 timing-annotated gate-level simulation were not run. The routed netlist passed the logic bench
 in Icarus at both rates, with no failure.
+
+Model against the transistors
+-----------------------------
+
+``model/falsar.py`` takes its parameters from block runs that the model bench (``model/bench.py``)
+makes at the corner: Cu, the group ratios and each group's bottom-plate wiring from
+``cdac_ratio``, Cp of each side from ``cdac_cp``, the driver's extra VREF charge a transition
+from ``driver3_charge``, the kickback charge a comparison from ``comparator_kickback``, the
+offset at 0, 0.25 and 0.5 V common mode from ``comparator_offset`` (one nominal sample) and the
+noise from ``comparator_noise``. The bench then runs the nine-conversion transient once on the
+extracted array and once on the schematic array and compares the eight codes and energies.
+
+The model_agreement row asks for the codes of the eight inputs within 1 LSB. Attempts, all at
+tt in the fast range on the extracted array, against the transistors' codes 26 187 376 508 513
+673 862 997:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - model codes
+     - largest difference
+     - runs
+   * - 1, Cp from the charge injection of ``cdac_cp``
+     - 30 191 378 509 514 672 859 992
+     - 5 LSB
+     - ``build/runs/model_tt1``
+   * - 2, with the two top plates' coupling and each bottom plate's coupling to the other top plate
+     - 27 188 377 509 513 673 861 995
+     - 2 LSB
+     - block logs of ``build/runs/model_tt1`` with ``build/runs/step1`` and ``build/runs/ratio_cross``
+   * - 3, as 2, with the kickback threshold shift of ``comparator_kickback`` added group by group
+     - 28 189 377 509 513 672 860 994
+     - 3 LSB
+     - as attempt 2
+
+On the schematic array attempt 1 already agrees within 1 LSB (37 194 379 508 512 669 853 986
+against 36 193 379 508 512 670 854 987, run ``build/runs/conv1``). On the extracted array the
+transient's first DAC step is 473.8 mV when the N side switches and 476.9 mV when the P side
+does, against 479 mV from Cp. A step of one L half through its drivers in the core
+(``benches/cdac_step.sp``, run ``build/runs/step1``) moves the other top plate by 2.6 mV (P
+switching) and 3.7 mV (N switching), which the charge injection of ``cdac_cp`` cannot see. The
+ratio bench now also measures each bottom plate's coupling to the other side's top plate: the
+N side's bottom-plate tracks, which pass under the P columns to the trunks, couple 1.35 fF from
+its L half to TOPP and 0.60 fF from its group of 32, while the P side's L half couples 0.16 fF to
+TOPN. What the step leaves beyond that is the coupling of the two top plates themselves, about
+4 fF. Attempt 2 models both.
+
+Attempt 3 adds the threshold shift that ``comparator_kickback`` measures with one N group of
+32 units off VREF (-0.33 LSB at tt), superposed for every unit that the two sides hold at
+different levels. It moved the codes away from the transistors. The same term with the
+opposite sign gives 26 187 376 509 513 673 862 997, within 1 LSB, so the converter's
+kickback does depend on the groups' levels, but the one-group block run does not give its sign
+or its superposition. Fitting the sign to the transient would tune the model to the figure that
+it is compared with, so the model keeps attempt 2 and model_agreement stays pending.
