@@ -277,7 +277,7 @@ def compare(array, params, convert, vref):
     for number, values in zip(numbers, zip(codes, model_codes, energies, model_energies)):
         lines += [f"{array}_{name}_{number} = {value:.3f}"
                   for name, value in zip(("code", "model_code", "energy", "model_energy"), values)]
-    lines += [f"code_error_{array}_lsb = {found[0]:.0f}", f"energy_error_{array}_pct = {found[1]:.2f}"]
+    lines += [f"{array}_code_error_lsb = {found[0]:.0f}", f"{array}_energy_error_pct = {found[1]:.2f}"]
     return lines, found
 
 

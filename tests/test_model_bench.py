@@ -135,7 +135,7 @@ class Agreement(unittest.TestCase):
         lines, (code_error, energy_error) = bench.compare("extracted", params, self.transient(params, 6.3), 1.0)
         self.assertEqual(code_error, 0)
         self.assertLess(energy_error, 1e-6)
-        self.assertIn("code_error_extracted_lsb = 0", lines)
+        self.assertIn("extracted_code_error_lsb = 0", lines)
 
     def test_other_inputs_fail(self):
         params = bench.block_params(block_runs(), 27.0, 1.0, 0.5)
