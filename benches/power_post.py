@@ -42,16 +42,25 @@ def logic_power(path):
         raise BenchError(f"{path}: {totals[0][4]!r} is not a number") from error
 
 
+def fast_range(value):
+    """True for the fast range, False for the low-power one. signoff gives SIGNOFF_FAST as written on
+    its command line or as a float, so '1', '1.0', '0' and '0.0' are all accepted."""
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        number = None
+    if number not in (0.0, 1.0):
+        raise BenchError(f"SIGNOFF_FAST is {value!r}, not 0 or 1")
+    return number == 1.0
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    fast = os.environ.get("SIGNOFF_FAST")
-    if fast not in ("0", "1"):
-        print(f"power_post: SIGNOFF_FAST is {fast!r}, not 0 or 1", file=sys.stderr)
-        return 1
     try:
+        fast = fast_range(os.environ.get("SIGNOFF_FAST"))
         analog = analog_power(read_table(os.path.join(folder, "power.dat")))
         print(f"analog_uw = {analog * 1e6:.3f}")
-        logic = logic_power(REPORT.format(range="fast" if fast == "1" else "low"))
+        logic = logic_power(REPORT.format(range="fast" if fast else "low"))
     except BenchError as error:
         print(f"power_post: {error}", file=sys.stderr)
         return 1

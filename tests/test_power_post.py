@@ -72,6 +72,41 @@ class PowerTest(unittest.TestCase):
             post.logic_power(os.path.join(tempfile.mkdtemp(), "none.rpt"))
         self.assertIn("routed netlist", str(caught.exception))
 
+    def test_range_flag(self):
+        for value in ("1", "1.0", "1.00", " 1.0"):
+            self.assertIs(post.fast_range(value), True, value)
+        for value in ("0", "0.0", "-0.0"):
+            self.assertIs(post.fast_range(value), False, value)
+        for value in ("0.5", "2", "10", "-1", "", "fast", "nan", "inf", None):
+            with self.assertRaises(convert_post.BenchError, msg=repr(value)):
+                post.fast_range(value)
+
+    def test_script_reads_the_report_of_its_range(self):
+        root = tempfile.mkdtemp()
+        folder = os.path.join(root, "run")
+        os.makedirs(os.path.join(root, "build", "flow", "sar_ctrl"))
+        os.makedirs(folder)
+        for name, total in (("fast", "3.00e-05"), ("low", "4.00e-06")):
+            with open(os.path.join(root, "build", "flow", "sar_ctrl", f"power_{name}.rpt"), "w") as handle:
+                handle.write(REPORT.replace("2.00e-05 100.0%", f"{total} 100.0%"))
+        table = record(10e-6, 0, 0)
+        names = list(table)
+        with open(os.path.join(folder, "power.dat"), "w") as handle:
+            handle.write(" ".join(names) + "\n")
+            for index in range(len(table["time"])):
+                handle.write(" ".join(f"{table[name][index]:.9e}" for name in names) + "\n")
+        script = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", "benches", "power_post.py"))
+        for flag, logic in (("1.0", "30.000"), ("0.0", "4.000"), ("1", "30.000"), ("0", "4.000")):
+            environment = dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_FAST=flag)
+            result = subprocess.run([sys.executable, script], env=environment, capture_output=True, text=True,
+                                    cwd=root)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            self.assertIn(f"logic_uw = {logic}", result.stdout)
+        environment["SIGNOFF_FAST"] = "0.5"
+        result = subprocess.run([sys.executable, script], env=environment, capture_output=True, text=True, cwd=root)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertNotIn("total_uw", result.stdout)
+
     def test_script_without_data_or_report_fails(self):
         folder = tempfile.mkdtemp()
         script = os.path.join(os.path.dirname(__file__), "..", "benches", "power_post.py")
