@@ -1,12 +1,11 @@
 #!/bin/bash
 set -euo pipefail
 
-# Proves rtl/sar_ctrl.sv equal on every output to its ungated form at REFERENCE, the last commit
-# before the clock gates. Both run from reset with free inputs, CLK included.
 root=$(cd "$(dirname "$0")/.." && pwd)
+
+# the ungated RTL, last committed before the clock gates
 reference=${REFERENCE:-64716a3}
 work="$root/build/formal"
-task=${1:-prove}
 
 rm -rf "$work"
 mkdir -p "$work"
@@ -17,6 +16,6 @@ grep -q '^module sar_ctrl_reference (' "$work/reference.sv" \
 cp "$root/rtl/sar_ctrl.sv" "$root/formal/miter.sv" "$root/formal/equiv.sby" "$work/"
 
 cd "$work"
-sby -f equiv.sby "$task" > "equiv_$task.log" 2>&1 || { tail -n 20 "equiv_$task.log"; exit 1; }
-grep -q 'DONE (PASS' "equiv_$task.log" || { tail -n 20 "equiv_$task.log"; exit 1; }
-echo "equivalence_$task = pass"
+sby -f equiv.sby > equiv.log 2>&1 || { tail -n 20 equiv.log; exit 1; }
+grep -q 'DONE (PASS' equiv.log || { tail -n 20 equiv.log; exit 1; }
+echo "equivalence = pass"
