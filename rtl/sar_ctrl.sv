@@ -130,15 +130,24 @@ module sar_ctrl (
   logic enable_p_m, enable_p_l, enable_n_m, enable_n_l;
   logic enable_decisions_high, enable_decisions_low, enable_dout, enable_control;
 
+  // Every gate is open until the reset synchroniser releases. A co-simulation that starts with
+  // RST_N already low gives the registers no reset edge, and the unknown synchroniser then opens
+  // each gate, so that the first clock edge resets every group, as CLK does without gates.
+  logic in_reset;
+
+  assign in_reset = !reset_sync_n;
+
   // in cycle 5 DECP picks the higher side, whose L half drops to VSS
-  assign enable_p_m = lower_m_moves && !first;
-  assign enable_n_m = lower_m_moves && first;
-  assign enable_p_l = cycle == CYCLE_FIRST_MOVE ? DECP : first ? higher_l_moves : lower_l_moves;
-  assign enable_n_l = cycle == CYCLE_FIRST_MOVE ? !DECP : first ? lower_l_moves : higher_l_moves;
-  assign enable_decisions_high = cycle >= CYCLE_FIRST_MOVE && cycle <= 4'd9;
-  assign enable_decisions_low = cycle >= 4'd10 && cycle <= CYCLE_LAST_DECISION;
-  assign enable_dout = cycle == CYCLE_RETURN;
-  assign enable_control = !reset_sync_n || cycle == 4'd0 || cycle == 4'd4 || cycle >= CYCLE_LAST_DECISION;
+  assign enable_p_m = in_reset || lower_m_moves && !first;
+  assign enable_n_m = in_reset || lower_m_moves && first;
+  assign enable_p_l = in_reset
+      || (cycle == CYCLE_FIRST_MOVE ? DECP : first ? higher_l_moves : lower_l_moves);
+  assign enable_n_l = in_reset
+      || (cycle == CYCLE_FIRST_MOVE ? !DECP : first ? lower_l_moves : higher_l_moves);
+  assign enable_decisions_high = in_reset || cycle >= CYCLE_FIRST_MOVE && cycle <= 4'd9;
+  assign enable_decisions_low = in_reset || cycle >= 4'd10 && cycle <= CYCLE_LAST_DECISION;
+  assign enable_dout = in_reset || cycle == CYCLE_RETURN;
+  assign enable_control = in_reset || cycle == 4'd0 || cycle == 4'd4 || cycle >= CYCLE_LAST_DECISION;
 
   logic clock_p_m, clock_p_l, clock_n_m, clock_n_l;
   logic clock_decisions_high, clock_decisions_low, clock_dout, clock_control;
