@@ -3,7 +3,7 @@ CORNERS := tt ss ff
 
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all cells gds gmid logic test convert mismatch crossings png rules plots clean flow flow-check power-report
+.PHONY: all cells gds gmid logic test convert mismatch crossings png rules plots equiv clean flow flow-check power-report
 
 all: cells gds gmid logic
 
@@ -53,6 +53,10 @@ build/cosim/sar_ctrl.vvp: rtl/sar_ctrl.sv
 # the project's own measure of LU.b and the wide-metal spacing rules, on the drawn array and the routed logic
 rules: gds flow
 	$(PYTHON_KLAYOUT) tools/rules.py build/gds/cdac_array.gds $(FLOW_WORK)/results/ihp-sg13g2/sar_ctrl/base/6_final.gds
+
+# the clock-gated sar_ctrl against its ungated form (SymbiYosys), and both from a start in reset (Icarus)
+equiv:
+	formal/equiv.sh
 
 # the datasheet's curves from one model bench run, for example
 # make plots MODEL_RUN=build/signoff/falsar/spec/model/tt
