@@ -40,6 +40,10 @@ op
 let value = v(probe_period) * 1e-6
 let value = 20n + 1.5 * value
 set stop = $&value
+* a step of at most period/500: at ff_hot in the fast range the clock buffer's edge
+* otherwise stopped one bisection with "timestep too small"
+let value = v(probe_period) * 1e-6 / 500
+set most = $&value
 let value = v(vdd) / 2
 set half = $&value
 
@@ -56,7 +60,7 @@ foreach cm 0.0 0.25 0.5
 
   alterparam vdiff = $low
   reset
-  tran 0.2n $stop
+  tran 0.2n $stop 0 $most
   let vout = v(outp)[length(v(outp)) - 1]
   if vout > $half
     set found = 0
@@ -64,7 +68,7 @@ foreach cm 0.0 0.25 0.5
 
   alterparam vdiff = $high
   reset
-  tran 0.2n $stop
+  tran 0.2n $stop 0 $most
   let vout = v(outp)[length(v(outp)) - 1]
   if vout < $half
     set found = 0
@@ -76,7 +80,7 @@ foreach cm 0.0 0.25 0.5
     set middle = $&value
     alterparam vdiff = $middle
     reset
-    tran 0.2n $stop
+    tran 0.2n $stop 0 $most
     let vout = v(outp)[length(v(outp)) - 1]
     if vout > $half
       set high = $middle
