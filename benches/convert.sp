@@ -33,7 +33,9 @@ rinn inn_src vin 500
 vcu cu_src 0 pwl(0 0 20n 0 30n 0.1 40n 0.2 50n 0.3 60n 0.4 70n 0.5 80n 0.6 90n 0.7 100n 0.8 110n 0.9 120n 1)
 xcu cu_src 0 cap_cmim w=2u l=2u
 
-.tran {period/40} {start+9*frame+2*period} 0 {period/8}
+* a step of at most period/16: with period/8 the extracted array stopped at ff_hot in the fast
+* range with "timestep too small" at the fifth conversion's first comparison
+.tran {period/40} {start+9*frame+2*period} 0 {period/16}
 
 .control
 save v(sample) v(decp_buf) v(inp_src) v(inn_src) v(vref_src) v(vcm_src) v(vref) v(xcore.topp) v(xcore.topn) i(vvref) i(vvcm) i(vcu) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)

@@ -1139,3 +1139,96 @@ opposite sign gives 26 187 376 509 513 673 862 997, within 1 LSB, so the convert
 kickback does depend on the groups' levels, but the one-group block run does not give its sign
 or its superposition. Fitting the sign to the transient would tune the model to the figure that
 it is compared with, so the model keeps attempt 2 and model_agreement stays pending.
+
+Reference energy by part
+------------------------
+
+The model bench prints the whole-conversion energy as each charge is added in turn. At tt in the
+fast range on the extracted array (signoff run ``build/signoff_s2``, mean over all 1024 codes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - C·VREF²
+   * - capacitors, with the measured Cp (5.6 Cu a side) and group ratios
+     - 39.6
+   * - bottom-plate wiring of the drawn array
+     - 35.4
+   * - drivers, beyond their capacitors' own charge
+     - 6.3
+   * - comparator kickback into the groups held at VREF
+     - 8.1
+   * - whole conversion
+     - 89.5
+
+The capacitors alone draw what the plan's ideal count gives (39.1 with the paper's order and 39.5
+with this order, at 3.6 Cu of Cp). The bit cycles draw 24.5 and the return to track 65.0, so the
+return holds most of the bottom-plate wiring's share, because it lifts whole halves back to VREF.
+The paper's order draws 94.5 on the same parameters. reference_energy stays out of reach by
+analysis: the higher side's L half alone costs at least 16.4 in the return.
+
+Seam of the drawn array
+-----------------------
+
+On the extracted array the model gives a largest rms DNL of 0.39 to 0.58 LSB and INL of 0.33 to
+0.40 LSB at 1% unit sigma, against 0.166 and 0.189 on ideal capacitors (signoff run
+``build/signoff_s2``). Without mismatch, the drawn array alone gives -0.46 LSB of DNL at code 511
+and -0.38 at code 256. Leaving out each bottom plate's coupling to the other side's top plate
+brings the largest systematic DNL to 0.17 LSB. The N side's bottom-plate tracks run under the P
+columns to the trunks at the array's sides, and its L half couples 1.35 fF to TOPP against 0.16 fF
+from the P side's L half to TOPN, so the step that decides code 511 differs by about 0.3% between
+the two sides. A fix shields the N tracks under the P columns or brings them out between the two
+N column groups. It changes the array's routing and was not drawn. The rows stay pending.
+
+Logic power
+-----------
+
+The routed sar_ctrl drew 137.2 µW at 16 MHz and 13.8 µW at 1.6 MHz with every register on the
+free-running clock, against the plan's 60 µW and 6 µW. Each of its 96 flip-flops drew about
+0.94 µW from its clock pin alone at 16 MHz, and 95 to 97% of their clock edges found them holding
+still. Attempts (``make power-report``, the logic bench around the routed netlist, typical
+Liberty):
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - 16 MHz
+     - 1.6 MHz
+   * - clock tree from buf_1 to buf_4 instead of the default list
+     - 131.5 µW
+     - 13.3 µW
+   * - eight latch-based clock gates (each side's M and L halves of the driver levels, the
+       decisions in two groups, DOUT, the sequence flags), mapped to sg13g2_lgcp_1
+     - 67.8 µW
+     - 6.9 µW
+   * - the same with the tree built without latency-balancing delay buffers
+     - 58.2 µW
+     - 5.95 µW
+
+The first gated version left one side's M half unknown in the co-simulated converter, whose
+harness holds RST_N low from time zero with no falling edge, so the gated registers saw no clock
+while in reset. Every gate is now open until the reset synchroniser releases. ``make equiv``
+proves the gated RTL equal to the ungated one on every output with SymbiYosys (latches and gates
+modelled as drawn) and compares both in Icarus from a start in reset. The power at 1.6 MHz is
+0.05 µW inside its budget. The flip-flops' clock pin carries state-dependent power groups and one
+unconditional group with the same values, which OpenSTA adds on top. Without that group the
+logic would read about half as much. The reports use the Liberty as it is.
+
+Time step at ff_hot in the fast range
+-------------------------------------
+
+The offset bench, run by the model bench at every corner, stopped in one bisection at ff_hot in
+the fast range with "timestep too small" at the clock buffer's internal node on the clock edge
+(run ``build/runs/off_ffh``). A step of at most a 500th of the period passes there (run
+``build/runs/off_fix_ffh``) and gives the same offsets at tt within the bisection's 0.03 LSB
+(run ``build/runs/off_fix_tt``).
+
+The whole converter on the redrawn array stopped the same way at ff_hot in the fast range, at
+4.565 µs, on the first comparison of the fifth conversion (signoff run ``build/signoff_s2``), so
+dc_error had no figure there. A step of at most a 16th of the period, where it was an 8th,
+converts all eight inputs there with an error of 0.405 LSB in 801 s of CPU (run
+``build/runs/convv2``). A tighter relative tolerance (5e-5) was started as the other candidate
+and stopped unfinished when the first one passed. CI runs the new step at every corner.
+

@@ -5,8 +5,7 @@ The plan was reviewed once before design work, on the specification and the plan
 finding below is a case worked by hand or in a short script, with the fix that the plan now
 carries. A second reading of the plan added R9. Items marked *pending* are covered by a part
 that is not built yet and stand in ``signoff/pending``. Figures in the failing cases are worked by
-hand or in a short script from the plan; figures in the last column come from the named runs of the schematic
-netlists (no layout is extracted and the model is not built yet).
+hand or in a short script from the plan; figures in the last column come from the named runs.
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +26,9 @@ netlists (no layout is extracted and the model is not built yet).
        VCM. The reference_energy row is expected to miss and is listed with that analysis.
      - convert bench prints VREF energy per conversion over 16 cycles: 78 to 111 C·VREF², mean
        94, at tt in either range (signoff run of 2026-12-24). Cycle 15 alone draws 76.5 of it in
-       every conversion (design notes), more than this estimate; model rows *pending*
+       every conversion (design notes), more than this estimate. The model draws 83.3 to 96.9
+       over all codes with every part (signoff run ``build/signoff_s2``); reference_energy
+       *pending*
    * - R2
      - With 1% unit sigma on both sides drawn independently, codes 511 and 512 carry the ratio
        errors of both sides' halves, 0.31 LSB rms against the 0.3 LSB limit. The published
@@ -35,7 +36,9 @@ netlists (no layout is extracted and the model is not built yet).
      - high
      - The model mismatches both sides and compares the two cycle-3 choices. Otherwise dnl_rms
        stays listed with the analysis.
-     - dnl_rms and inl_rms rows, *pending* (model)
+     - dnl_rms and inl_rms rows with both orders printed: 0.166 and 0.189 LSB as built on
+       ideal capacitors, 0.31 in the paper's order; 0.39 to 0.58 on the drawn array from its
+       bottom-plate coupling (design notes, ``build/signoff_s2``), *pending*
    * - R3
      - DAC steps scale by α = 128C/(128C + Cp) while the input does not. With Cp of 43 fF, or
        27 fF plus 12 LSB of offset, a +0.95 input clips at code 1023 and the fit error reaches
@@ -141,7 +144,8 @@ reading of the convert record rather than by the reviewer.
        tail once the latch has decided (fast range). Driver charge beyond the capacitors' own
        measured the same way. Both are model parameters.
      - comparator_kickback bench and rows; driver3_charge bench (0.74 to 0.86 Cu·VREF a rise
-       to VREF); energy_agreement *pending* (model)
+       to VREF); energy_agreement 3.6 to 9.9% with both charges in the model
+       (``build/signoff_s2``)
    * - R13
      - CI with the model bench's own transient at five corners, mismatch seeds and the extracted
        array: about 25 nine-conversion transients of 11.5 minutes.
@@ -162,7 +166,8 @@ reading of the convert record rather than by the reviewer.
        measurement on it finds nothing.
      - low
      - LU.b is measured on test layouts with a known answer and on the routed logic block.
-     - own_rule_script *pending*
+     - ``make rules`` in CI: LU.b finds no N+ area on the array and says so, and 7002 N+ areas
+       with no violation on the routed logic
    * - R16
      - +0.30 at ff_cold, fast range: code 672 against 670, which set dc_error's worst 1.488 LSB.
        The comparator decided 1 with the top plates settled at -0.43 mV, while its static offset
@@ -242,7 +247,8 @@ figures with equal α on both sides (0.167 LSB rms DNL and 0.200 LSB rms INL ove
      - The two seeds stay in CI as a regression check of the whole converter with mismatch. The
        yield claim is the model's Monte Carlo over 200 arrays, and ``make mismatch`` runs more
        seeds, whose results are recorded, failures too.
-     - convert_mismatch row; ``make mismatch``; model rows *pending*
+     - convert_mismatch row; ``make mismatch``; dnl_rms and inl_rms over 200 arrays of the
+       model (``build/signoff_s2``)
    * - R22
      - The low-power range has no tail cut, so its kickback a comparison is about 1.67 times the
        fast range's, and a model with one kickback parameter loses 12 points of the 20%
@@ -250,7 +256,9 @@ figures with equal α on both sides (0.167 LSB rms DNL and 0.200 LSB rms INL ove
      - low
      - The model takes the kickback of each range, before and after the decision, from
        comparator runs in that range.
-     - model *pending*
+     - The model bench runs the kickback bench in the range of its run, which is the fast range
+       for every model row; the charge is taken for reset and evaluation together, not apart.
+       The low-power range's kickback enters no model row.
    * - R23
      - The extracted unit is 6.63 fF against 6.32 fF in the schematic, because each strip
        couples to its own unit's plate margin, and the plan does not say which Cu normalises
@@ -260,7 +268,8 @@ figures with equal α on both sides (0.167 LSB rms DNL and 0.200 LSB rms INL ove
        consistent. The convert bench still normalises by a schematic unit, so its energies on
        the extracted array read about 5% high. The model will normalise by the switched unit
        of the array it uses.
-     - cdac_cp; model *pending*
+     - cdac_cp; the model bench takes Cu as the switched unit from cdac_ratio and brings the
+       transient's energies to it before comparing
    * - R24
      - The plan's text on driver3 admits a reading in which the VREF PMOS conducts when it is
        not requested.

@@ -18,40 +18,30 @@ The analog core is hand-written SPICE on sg13_lv transistors and cap_cmim capaci
 
 ## Results
 
-The converter benches simulate the drawn array as extracted (capacitance only) with every other block as schematic transistors, and the block benches simulate the schematic. The source column says which, and the last column names the run that made each figure. The model and the routed logic do not exist yet, so no figure comes from them.
+`doc/datasheet.rst` is the reference manual, with pins, timing, the full results table and the main curves. The summary below follows it. Converter figures simulate the drawn array as extracted (capacitance only) with every other block as schematic transistors, block benches simulate the schematic, and model figures come from `model/falsar.py` with its parameters from block runs at the same corner. The last column names the run.
 
-| row | limit | figure | corner | source | run |
-|---|---|---|---|---|---|
-| function_tt: eight DC inputs, error after gain and offset removal | at most 2 LSB | 0.846 LSB | tt, fast | extracted array | S |
-| dc_error: the same, both ranges | at most 2 LSB | 0.405 to 0.916 LSB (worst ff_hot, low-power) | all five | extracted array | S |
-| convert_gain: fitted gain against 512/α | within 2 % | 0.133 to 0.443 % | all five, both ranges | extracted array | S |
-| convert_offset: fitted offset | within 12 LSB | -0.847 to -0.405 LSB | all five, both ranges | extracted array | S |
-| convert_dout: DOUT against the decisions of its own conversion | 0 errors | 0 | all five, both ranges | extracted array | S |
-| convert_mismatch: the eight inputs with the kit's mismatch, two fixed seeds | at most 2 LSB | 0.725 and 0.846 LSB | tt, fast | extracted array | S |
-| reference energy a conversion, mean of the eight inputs (printed by convert) | 16 C·VREF², a model row | 104.2 fast, 108.2 low-power | tt | extracted array | S |
-| the same on the schematic array | | 62.7 in either range | tt | schematic | T |
-| comparator_noise (an estimate from .noise over the integration window) | at most 0.3 LSB rms | 0.129 LSB rms | ss_hot, fast | schematic | S |
-| comparator_offset, worst of 0, 0.25 and 0.5 V common mode, 30 fixed-seed samples, mean ± 3σ | within 12 LSB | -6.27 to 7.20 LSB fast, -4.23 to 4.79 LSB low-power | tt | schematic | S |
-| comparator_delay_fast: 0.5 LSB over 0 to 0.55 V common mode | at most 10 ns | 9.48 ns | ss_cold, fast | schematic | S |
-| comparator_delay_low | at most 250 ns | 51.4 ns | ss_cold, low-power | schematic | S |
-| comparator_kickback: VREF charge a comparison, 64 units at VREF | at most 1.2 C·VREF² | 0.57 to 1.05 C·VREF² | all five, fast | schematic | S |
-| comparator_kick_threshold: threshold shift with the sides' groups on different levels | within 0.75 LSB | -0.22 to -0.52 LSB | all five, fast | schematic | S |
-| driver3_settle: 26 ns after the edge | at most 0.1 LSB | 0.00005 LSB | ss_cold | schematic | S |
-| driver3_gap: break-before-make | at least 0 ns | 0.044 ns | ff_cold | schematic | S |
-| driver3_extra_charge: VREF charge of a transition beyond its group's own | at most 6 fC | 4.60 to 4.91 fC | all five | schematic | D |
-| tgate_settle: five 16 MHz cycles behind 500 Ω | at most 0.25 LSB | 0.154 LSB | ss_cold | schematic | S |
-| tgate_droop: eleven 1.6 MHz cycles | at most 0.25 LSB | 0.657 LSB, not met | ff_hot | schematic | S |
-| top_plate_parasitic: Cp a side | at most 30 fF | 36.7 to 37.8 fF, not met | all five | extracted array | S |
-| top_plate_balance: P side's Cp less the N side's | within 1.7 fF | -0.81 to 1.11 fF | all five | extracted array | S |
-| group_ratio: each group against its nominal units | at most 0.1 units | 0.060 to 0.071 units | all five | extracted array | A |
-| half_ratio: each half against 64 units | at most 0.06 units | 0.037 to 0.044 units | all five | extracted array | A |
-| DRC and LVS of the drawn array | 0 errors, match | 0 errors, match | | layout | A |
-| total power | 100 µW fast, 20 µW low-power | not measured: the routed logic's power report does not exist yet (transistors alone 4.58 µW fast, 0.52 µW low-power) | tt | extracted array | S |
-| CPU time of the nine-conversion transient | 5 minutes (plan) | 9.2 to 10.7 min, not met | all five, both ranges | extracted array | S |
+| row | limit | figure | source | run |
+|---|---|---|---|---|
+| dc_error: eight DC inputs after gain and offset removal, both ranges, five corners | at most 2 LSB | 0.405 to 1.039 LSB; ff_hot in the fast range stopped on a time step (see the datasheet) | extracted array | S2 |
+| convert_mismatch: the same with the kit's mismatch, two fixed seeds | at most 2 LSB | 0.725 and 0.846 LSB | extracted array | S2 |
+| sndr: -1 dBFS, fast range, ss_hot | at least 55 dB (58 stretch) | 59.6 dB | model | S2 |
+| dnl_rms, inl_rms: 1% unit sigma | at most 0.3 LSB | 0.39 to 0.58 and 0.33 to 0.40 LSB, not met | model | S2 |
+| reference_energy: all 16 cycles, mean over all codes | at most 16 C·VREF² | 83.3 to 96.9 C·VREF², not met (39.5 on ideal capacitors) | model | S2 |
+| energy_agreement: model against the transistors, eight inputs | within 20 % | 3.6 to 9.9 % (schematic), 7.1 to 12.4 % (extracted) | model and transistors | S2 |
+| model_agreement: codes of the eight inputs | within 1 LSB | 2 LSB, not met (0 to 1 on the schematic array) | model and transistors | S2 |
+| comparator_noise, an estimate from .noise | at most 0.3 LSB rms | 0.129 LSB rms | schematic | S2 |
+| comparator_offset, 30 samples, mean ± 3σ | within 12 LSB | -6.27 to 7.20 LSB | schematic | S2 |
+| power_fast, power_low: transistors and routed logic | 100 µW, 20 µW | 62.8 µW at 1 MS/s (58.2 µW logic), 6.46 µW at 100 kS/s (5.95 µW logic) | extracted array and routed logic | P |
+| flow: setup and hold slack, slow and fast, 5% derate; violations | at least 0 ns; 0 | setup 3.633 ns (slow), 4.579 ns (fast); hold 0.315 ns (slow), 0.127 ns (fast); 0 violations | routed logic | F |
+| logic bench and reset test | 0 failures, 0 unknown outputs | 0 and 0 | RTL in Icarus | S2 |
+| tgate_droop | at most 0.25 LSB | 0.657 LSB, not met | schematic | S2 |
+| top_plate_parasitic | at most 30 fF | 37.1 to 38.0 fF, not met | extracted array | S2 |
+| DRC, LVS, group_ratio, half_ratio of the drawn array | 0 errors, match, 0.1 and 0.06 units | 0 errors, match, 0.054 to 0.065 and 0.037 to 0.044 units | layout | A |
+| LU.b and wide-metal spacing, own script | 0 violations | 0 on the array and on the routed logic | layout | CI |
 
-Runs: S is `signoff run signoff/falsar.toml -j 7 --out build/signoff_s1` of 2026-12-25, A is `signoff run signoff/cdac_array.toml --out build/signoff_s1_array` of the same tree, D is `build/runs/drv_charge_row`, and T is `build/runs/fin_tt_f1` and `build/runs/fin_tt_f0`. CI repeats S and A in `build/signoff/falsar` and `build/signoff/cdac_array`.
+Runs: S2 is `signoff run signoff/falsar.toml -j 6 --out build/signoff_s2` of 2026-12-25 on the tree before sar_ctrl's clock gates (the gated sequencer is proven equal on every output, and its convert run at tt gives the same codes). A is `signoff run signoff/cdac_array.toml --out build/runs/arr_pitch`. F is `signoff sim signoff/falsar.toml flow --out build/runs/flow_final` and P `signoff sim signoff/falsar.toml power --at fast=1,0 --out build/runs/power_final`, both on the gated sequencer. CI repeats every row in `build/signoff/falsar` and `build/signoff/cdac_array`, and prints the own rule script's counts.
 
-Rows that are not met, and parts that are not built, are listed with their reasons in `signoff/pending`. The reference energy is far above the 16 C·VREF² limit: the scheme itself needs 39.5 on ideal capacitors once the return to track is counted, and the drawn array's bottom-plate wiring and the comparator's kickback add the rest (`doc/design_notes.rst`).
+Rows that are not met, and parts that are not built, are listed with their reasons in `signoff/pending`. The reference energy is far above the 16 C·VREF² limit: the scheme itself needs 39.5 on ideal capacitors once the return to track is counted, and the drawn array's bottom-plate wiring, the drivers and the comparator's kickback add the rest (`doc/design_notes.rst`).
 
 ## Blocks
 
@@ -65,16 +55,22 @@ Rows that are not met, and parts that are not built, are listed with their reaso
 | `cells/falsar_core.spice` | the analog core: two tgates, the array, 32 drivers, the comparator and the top-plate balance capacitor |
 | `rtl/sar_ctrl.sv` | the SAR sequence, driver states, DOUT and DRDY |
 | `benches/falsar_harness.spice` | sources, clock, sar_ctrl through d_cosim and kit buffers around the core (made by `tools/gen_harness.py`) |
+| `model/falsar.py` | the Python model: switching table, comparisons, charge by step, spectrum and mismatch |
+| `model/bench.py` | the model bench: block runs at the corner, the model, and the transient of both arrays for agreement |
+| `tb/` | the logic bench and reset test of sar_ctrl in Icarus, and their runner |
+| `flow/` | sar_ctrl through the kit's stock OpenROAD flow, its timing and violation check and its power report |
+| `formal/` | the proof that the clock-gated sar_ctrl equals its ungated form |
+| `tools/rules.py` | the project's own measure of LU.b and the wide-metal spacing rules |
 
 Transistor sizes start from gm/ID tables that `tools/gmid.py` makes from the kit's models (`make gmid`).
 
 ![drawn array](doc/cdac_array.png)
 
-The drawn array is 132.3 µm by 87.9 µm. The P side takes the outer columns and the N side the centre columns, each column under one TopMetal1 strip, and every bottom plate reaches Metal3 trunks at the sides over Metal2 and Metal3 tracks. The picture is made by `make png`.
+The drawn array is 132.8 µm by 88.4 µm. The P side takes the outer columns and the N side the centre columns, each column under one TopMetal1 strip, and every bottom plate reaches Metal3 trunks at the sides over Metal2 and Metal3 tracks. The picture is made by `make png`.
 
 ## Use
 
-The tools are those of this machine: ngspice 45 with its Icarus bridge, Icarus Verilog, Magic, Netgen and KLayout, Python 3 and the IHP SG13G2 kit under `$PDK_ROOT`. The array drawing needs gdstk, which comes from PyPI (`pip install gdstk`), and the picture needs the klayout Python module (`$PYTHON_EXE`). Sign-off needs `signoff`, the project's sign-off command, installed on the machine. Its last line is its verdict, and only SIGNOFF PASS is signed off.
+The tools are those of this machine: ngspice 45 with its Icarus bridge, Icarus Verilog, Magic, Netgen and KLayout, Python 3 and the IHP SG13G2 kit under `$PDK_ROOT`. The array drawing needs gdstk and the model needs numpy, both from PyPI, the pictures and the rule script need the klayout Python module (`$PYTHON_EXE`), and the datasheet's curves need matplotlib from PyPI. The logic flow needs OpenROAD-flow-scripts under `$FLOW_HOME`, Yosys, OpenROAD and OpenSTA, and `make equiv` needs SymbiYosys. Sign-off needs `signoff`, the project's sign-off command, installed on the machine. Its last line is its verdict, and only SIGNOFF PASS is signed off.
 
 On a fresh machine two commands do all the set-up:
 
@@ -88,4 +84,8 @@ On a fresh machine two commands do all the set-up:
 | command | what it does |
 |---|---|
 | `make mismatch` | the eight inputs at tt in the fast range on further mismatch seeds (`MISMATCH_SEEDS`, two samples a seed) |
+| `make flow`, `make power-report` | sar_ctrl through the stock flow, and the logic power at 16 MHz and 1.6 MHz from the routed netlist |
+| `make rules` | the own measure of LU.b and the wide-metal spacing on the drawn array and the routed logic |
+| `make equiv` | the clock-gated sar_ctrl against its ungated form |
+| `make plots MODEL_RUN=...` | the datasheet's curves from one model bench run |
 | `make crossings` | each block's shortest bench at ff with 1.08 V and 85 C and at ss with 1.32 V and -40 C, passives opposite, and the comparator at 45% and 55% clock duty |
