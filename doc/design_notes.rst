@@ -1230,5 +1230,9 @@ The whole converter on the redrawn array stopped the same way at ff_hot in the f
 dc_error had no figure there. A step of at most a 16th of the period, where it was an 8th,
 converts all eight inputs there with an error of 0.405 LSB in 801 s of CPU (run
 ``build/runs/convv2``). A tighter relative tolerance (5e-5) was started as the other candidate
-and stopped unfinished when the first one passed. CI runs the new step at every corner.
-
+and stopped unfinished when the first one passed. With the new step the CI run of 2026-12-25
+(13:09) stopped the same way at ff_cold in the low-power range at 19.39 µs, on comparison 7 of
+the second conversion, while ff_hot in the fast range and the other corners converted. Each
+failure falls on a comparator clock edge, and no step bound found so far passes every corner.
+dc_error, convert_gain, convert_offset and convert_dout stand in ``signoff/pending`` with their
+figures from the corners that converted.

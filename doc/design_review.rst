@@ -166,7 +166,7 @@ reading of the convert record rather than by the reviewer.
        measurement on it finds nothing.
      - low
      - LU.b is measured on test layouts with a known answer and on the routed logic block.
-     - ``make rules`` in CI: LU.b finds no N+ area on the array and says so, and 7002 N+ areas
+     - ``make rules`` in CI: LU.b finds no N+ area on the array and says so, and 7276 N+ areas
        with no violation on the routed logic
    * - R16
      - +0.30 at ff_cold, fast range: code 672 against 670, which set dc_error's worst 1.488 LSB.
