@@ -138,7 +138,7 @@ over both ranges where the row holds both.
      - S2
    * - error of eight DC inputs after gain and offset removal
      - ±2 LSB
-     - 0.405 to 1.039 LSB (ff_hot in the fast range did not finish, see below)
+     - 0.405 to 1.039 LSB at every corner that converted (one corner stops, see below)
      - extracted array
      - S2
    * - gain error against 512/α codes per VREF
@@ -246,7 +246,10 @@ eight inputs at tt to the same codes. P is ``signoff sim signoff/falsar.toml pow
 
 At ff_hot in the fast range the converter's transient stopped in run S2 with "timestep too
 small" at the fifth conversion. With the bench's time step bounded to a 16th of the period it
-converts the eight inputs with an error of 0.405 LSB (run ``build/runs/convv2``).
+converts the eight inputs there with an error of 0.405 LSB (run ``build/runs/convv2``), but the
+same bound stops the transient at ff_cold in the low-power range, on a comparator clock edge.
+dc_error, convert_gain, convert_offset and convert_dout are therefore listed as pending with the
+figures of the corners that converted.
 
 Figures of merit
 ----------------
