@@ -40,10 +40,13 @@ op
 let value = v(probe_period) * 1e-6
 let value = 20n + 1.5 * value
 set stop = $&value
-* a step of at most period/500: at ff_hot in the fast range the clock buffer's edge
-* otherwise stopped one bisection with "timestep too small"
+* in the fast range a step of at most period/500: at ff_hot the clock buffer's edge otherwise
+* stopped one bisection with "timestep too small". the low-power range keeps ngspice's own
+* bound, since period/500 stopped four of its thirty samples at tt the same way
 let value = v(probe_period) * 1e-6 / 500
 set most = $&value
+let value = floor(100e-3 / v(probe_period))
+set bounded = $&value
 let value = v(vdd) / 2
 set half = $&value
 
@@ -60,7 +63,11 @@ foreach cm 0.0 0.25 0.5
 
   alterparam vdiff = $low
   reset
-  tran 0.2n $stop 0 $most
+  if $bounded
+    tran 0.2n $stop 0 $most
+  else
+    tran 0.2n $stop
+  end
   let vout = v(outp)[length(v(outp)) - 1]
   if vout > $half
     set found = 0
@@ -68,7 +75,11 @@ foreach cm 0.0 0.25 0.5
 
   alterparam vdiff = $high
   reset
-  tran 0.2n $stop 0 $most
+  if $bounded
+    tran 0.2n $stop 0 $most
+  else
+    tran 0.2n $stop
+  end
   let vout = v(outp)[length(v(outp)) - 1]
   if vout < $half
     set found = 0
@@ -80,7 +91,11 @@ foreach cm 0.0 0.25 0.5
     set middle = $&value
     alterparam vdiff = $middle
     reset
-    tran 0.2n $stop 0 $most
+    if $bounded
+      tran 0.2n $stop 0 $most
+    else
+      tran 0.2n $stop
+    end
     let vout = v(outp)[length(v(outp)) - 1]
     if vout > $half
       set high = $middle

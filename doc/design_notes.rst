@@ -1223,7 +1223,10 @@ The offset bench, run by the model bench at every corner, stopped in one bisecti
 the fast range with "timestep too small" at the clock buffer's internal node on the clock edge
 (run ``build/runs/off_ffh``). A step of at most a 500th of the period passes there (run
 ``build/runs/off_fix_ffh``) and gives the same offsets at tt within the bisection's 0.03 LSB
-(run ``build/runs/off_fix_tt``).
+(run ``build/runs/off_fix_tt``). In the CI run of 2026-12-25 (13:09) the same bound stopped four
+of the thirty mismatch samples in the low-power range at tt, at the clock driver's node, where
+the unbounded step had passed all thirty before. The bound now holds in the fast range only
+(runs ``build/runs/off_fix2_ffh`` at ff_hot and ``build/runs/off_row2``, whose thirty low-power samples at tt give the figures of the unbounded runs).
 
 The whole converter on the redrawn array stopped the same way at ff_hot in the fast range, at
 4.565 µs, on the first comparison of the fifth conversion (signoff run ``build/signoff_s2``), so
