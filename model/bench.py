@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""The model bench: block runs at the corner feed model/falsar.py, whose codes and reference energy are then
-compared with a nine-conversion transistor transient of the eight inputs, once on the extracted array and
-once on the schematic array."""
+"""Block runs at the corner feed model/falsar.py. Three benches share them: model (the model alone),
+convert (the extracted array's nine-conversion transient beside the model) and agreement (the same on
+the schematic array, fast range)."""
 import dataclasses
 import json
 import math
@@ -48,7 +48,7 @@ BLOCKS = {
     "comparator_noise": ["noise_lsb"],
 }
 CONVERSIONS = 8
-CONVERT_FIGURES = ["cu_ff", "cpu_s"] + [f"{name}_{number}" for number in range(1, CONVERSIONS + 1)
+CONVERT_FIGURES = ["cu_ff", "cpu_s", "alpha"] + [f"{name}_{number}" for number in range(1, CONVERSIONS + 1)
                                         for name in ("input", "code", "vref_energy")]
 
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
@@ -204,59 +204,115 @@ def agreement(model_codes, model_energies, codes, energies):
     return code_error, energy_error
 
 
-def main():
-    env = os.environ
-    try:
-        root = Path(env["SIGNOFF_DIR"])
-        header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
-        temperature = float(env["SIGNOFF_TEMP"])
-        vref, vcm = float(env["SIGNOFF_VREF"]), float(env["SIGNOFF_VCM"])
-    except (KeyError, ValueError) as error:
-        print(f"model bench: the corner's environment is incomplete ({error})", file=sys.stderr)
-        return 1
-    if "SIGNOFF_FAST" not in env:
-        print("model bench: no range given, so the fast range is modelled")
-    try:
-        fast = float(env.get("SIGNOFF_FAST", "1"))
-    except ValueError:
-        fast = None
-    if fast not in (0.0, 1.0):
-        print(f"model bench: SIGNOFF_FAST is {env.get('SIGNOFF_FAST')!r}, not 0 or 1", file=sys.stderr)
-        return 1
-    fast = int(fast)
+class Corner:
+    """The corner's environment as signoff sets it for a command bench."""
 
-    arrays = {"extracted": (), "schematic": (SCHEMATIC_ARRAY,)}
-    results = {}
-    try:
-        shared = {bench: simulate(bench, root / bench, header, netlist, fast, figures)
-                  for bench, figures in BLOCKS.items()}
-        for array, first in arrays.items():
-            runs = dict(shared)
-            runs.update({bench: simulate(bench, root / array / bench, header, netlist, fast, figures, first)
-                         for bench, figures in ARRAY_BLOCKS.items()})
-            params = block_params(runs, temperature, vref, vcm)
-            (root / array / "params.json").write_text(params_json(params))
-            convert = simulate("convert", root / array / "convert", header, netlist, fast, CONVERT_FIGURES, first,
-                               post="benches/convert_post.py")
-            results[array] = (params, convert)
-    except BenchError as error:
-        print(f"model bench: {error}", file=sys.stderr)
-        return 1
+    def __init__(self, env):
+        try:
+            self.root = Path(env["SIGNOFF_DIR"])
+            self.header, self.netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+            self.temperature = float(env["SIGNOFF_TEMP"])
+            self.vref, self.vcm = float(env["SIGNOFF_VREF"]), float(env["SIGNOFF_VCM"])
+        except (KeyError, ValueError) as error:
+            raise BenchError(f"the corner's environment is incomplete ({error})") from error
+        if "SIGNOFF_FAST" not in env:
+            raise BenchError("SIGNOFF_FAST is not set, so the range is unknown")
+        try:
+            fast = float(env["SIGNOFF_FAST"])
+        except ValueError:
+            fast = None
+        if fast not in (0.0, 1.0):
+            raise BenchError(f"SIGNOFF_FAST is {env['SIGNOFF_FAST']!r}, not 0 or 1")
+        self.fast = int(fast)
+        # signoff sets a seed only for a mismatch sample
+        self.sample = bool(env.get("SIGNOFF_SEED", "").strip())
 
-    lines = ["the comparator noise in every model figure is an estimate from .noise"]
-    errors = {}
+    def simulate(self, bench, folder, figures, first=(), post=None):
+        return simulate(bench, self.root / folder, self.header, self.netlist, self.fast, figures, first, post)
+
+    def params(self, first=(), folder=""):
+        """Block runs of one array at this corner and range, as model parameters."""
+        runs = {bench: self.simulate(bench, Path(folder, bench), figures) for bench, figures in BLOCKS.items()}
+        runs.update({bench: self.simulate(bench, Path(folder, bench), figures, first)
+                     for bench, figures in ARRAY_BLOCKS.items()})
+        params = block_params(runs, self.temperature, self.vref, self.vcm)
+        (self.root / folder / "params.json").write_text(params_json(params))
+        return params, runs
+
+    def transient(self, first=(), folder=""):
+        """The nine-conversion deck and its post script; every figure that the post script printed."""
+        convert = self.simulate("convert", Path(folder, "convert"), CONVERT_FIGURES, first, post="benches/convert_post.py")
+        return convert, (self.root / folder / "convert" / "post.log").read_text()
+
+
+NOTES = [
+    "the comparator noise in every model figure is an estimate from .noise",
+    "the model leaves out the comparator's threshold shift with the groups' levels, which the circuit holds "
+    "below 0.1 LSB (bench comparator_threshold)",
+]
+
+
+def model_lines(params):
+    """The model's figures, with the drawn array's systematic linearity without unit mismatch."""
+    lines = [f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}"
+             for name, value in falsar.figures(params)]
+    systematic = falsar.linearity(dataclasses.replace(params, unit_sigma=0.0), arrays=1)
+    lines += [f"dnl_systematic_lsb = {systematic['dnl']:.4f}", f"inl_systematic_lsb = {systematic['inl']:.4f}"]
+    return lines
+
+
+def run_model(corner):
+    params, _ = corner.params()
+    return NOTES + model_lines(params)
+
+
+def run_convert(corner):
+    """The extracted array's transient at this corner and range, and the model's agreement with it."""
+    if corner.sample:
+        convert, printed = corner.transient()
+        return [printed.strip(), "the model's agreement is not computed for a mismatch sample"]
+    params, _ = corner.params()
+    convert, printed = corner.transient()
+    shown, (code_error, energy_error) = compare("extracted", params, convert, corner.vref)
+    return [printed.strip(), *NOTES, *shown,
+            f"model_code_error_lsb = {code_error:.0f}", f"model_energy_error_pct = {energy_error:.2f}"]
+
+
+def run_agreement(corner):
+    """The schematic array's transient beside the model, for the energy row on schematic transistors."""
+    first = (SCHEMATIC_ARRAY,)
+    params, runs = corner.params(first)
+    convert, _ = corner.transient(first)
+    shown, (code_error, energy_error) = compare("schematic", params, convert, corner.vref)
+    cp = transient_cp(convert, params)
+    return [*NOTES, *shown,
+            f"cp_p_ff = {runs['cdac_cp']['cp_p_ff']:.2f}", f"cp_n_ff = {runs['cdac_cp']['cp_n_ff']:.2f}",
+            f"transient_cp_ff = {cp:.2f}",
+            f"code_error_lsb = {code_error:.0f}", f"energy_error_pct = {energy_error:.2f}"]
+
+
+def transient_cp(convert, params):
+    """Top-plate parasitic a side that the transient's own first DAC step implies (fF)."""
+    alpha = convert["alpha"]
+    if not 0 < alpha < 1:
+        raise BenchError(f"the transient's alpha is {alpha}")
+    switched = float(falsar.array_caps(params).sum(axis=-1).mean()) * params.cu
+    return switched * (1 / alpha - 1) * 1e15
+
+
+MODES = {"model": run_model, "convert": run_convert, "agreement": run_agreement}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in MODES:
+        print(f"usage: bench.py {{{'|'.join(MODES)}}}", file=sys.stderr)
+        return 2
     try:
-        for array, (params, convert) in results.items():
-            shown, errors[array] = compare(array, params, convert, vref)
-            lines += shown
+        lines = MODES[argv[0]](Corner(os.environ))
     except BenchError as error:
-        print(f"model bench: {error}", file=sys.stderr)
+        print(f"{argv[0]} bench: {error}", file=sys.stderr)
         return 1
-    lines.append(f"code_error_lsb = {errors['extracted'][0]:.0f}")
-    lines.append(f"energy_error_pct = {errors['schematic'][1]:.2f}")
-    lines.append(f"energy_error_extracted_pct = {errors['extracted'][1]:.2f}")
-    for name, value in falsar.figures(results["extracted"][0]):
-        lines.append(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
     print("\n".join(lines))
     return 0
 

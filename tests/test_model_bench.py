@@ -151,5 +151,69 @@ class Agreement(unittest.TestCase):
             bench.agreement([1] * 8, [1.0] * 8, [1] * 8, [0.0] * 8)
 
 
+def environment(folder, **changes):
+    env = {"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice",
+           "SIGNOFF_TEMP": "27", "SIGNOFF_VREF": "1.0", "SIGNOFF_VCM": "0.5", "SIGNOFF_FAST": "1.0",
+           "SIGNOFF_SEED": ""}
+    env.update(changes)
+    return {name: value for name, value in env.items() if value is not None}
+
+
+class CornerReading(unittest.TestCase):
+    def test_ranges(self):
+        self.assertEqual(bench.Corner(environment("x")).fast, 1)
+        self.assertEqual(bench.Corner(environment("x", SIGNOFF_FAST="0")).fast, 0)
+        self.assertEqual(bench.Corner(environment("x", SIGNOFF_FAST="0.0")).fast, 0)
+
+    def test_missing_or_garbled_range_fails(self):
+        for value in (None, "fast", "0.5", ""):
+            with self.assertRaises(bench.BenchError, msg=value):
+                bench.Corner(environment("x", SIGNOFF_FAST=value))
+
+    def test_missing_corner_fails(self):
+        with self.assertRaises(bench.BenchError):
+            bench.Corner(environment("x", SIGNOFF_HEADER=None))
+        with self.assertRaises(bench.BenchError):
+            bench.Corner(environment("x", SIGNOFF_VREF="one"))
+
+    def test_a_seed_marks_a_mismatch_sample(self):
+        self.assertFalse(bench.Corner(environment("x")).sample)
+        self.assertFalse(bench.Corner(environment("x", SIGNOFF_SEED=None)).sample)
+        self.assertTrue(bench.Corner(environment("x", SIGNOFF_SEED="2")).sample)
+
+    def test_unknown_mode_is_refused(self):
+        self.assertEqual(bench.main(["models"]), 2)
+        self.assertEqual(bench.main([]), 2)
+
+
+class TransientParasitic(unittest.TestCase):
+    def test_cp_from_alpha(self):
+        params = bench.block_params(block_runs(), 27.0, 1.0, 0.5)
+        # 128 units of 6.5 fF: alpha 0.9 leaves 832 fF / 9 on the top plate, 0.95 half as much less a bit
+        self.assertAlmostEqual(bench.transient_cp({"alpha": 0.9}, params), 832.0 / 9, places=6)
+        self.assertAlmostEqual(bench.transient_cp({"alpha": 0.95}, params), 832.0 / 19, places=6)
+
+    def test_impossible_alpha_fails(self):
+        params = bench.block_params(block_runs(), 27.0, 1.0, 0.5)
+        for alpha in (0.0, 1.0, -0.5, 1.2):
+            with self.assertRaises(bench.BenchError):
+                bench.transient_cp({"alpha": alpha}, params)
+
+
+class ModelLines(unittest.TestCase):
+    def test_ideal_array_has_no_systematic_error(self):
+        params = bench.falsar.Params()
+        lines = bench.model_lines(params)
+        found = bench.values("\n".join(lines))
+        self.assertLess(found["dnl_systematic_lsb"], 1e-6)
+        self.assertLess(found["inl_systematic_lsb"], 1e-6)
+
+    def test_a_wrong_group_shows_as_systematic_error(self):
+        caps = bench.falsar.nominal_caps()
+        caps[0][2] += 0.5
+        found = bench.values("\n".join(bench.model_lines(bench.falsar.Params(group_caps=caps.tolist()))))
+        self.assertGreater(found["dnl_systematic_lsb"], 0.3)
+
+
 if __name__ == "__main__":
     unittest.main()
