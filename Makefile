@@ -58,10 +58,10 @@ rules: gds flow
 equiv:
 	formal/equiv.sh
 
-# the datasheet's curves from one model bench run, for example
-# make plots MODEL_RUN=build/signoff/falsar/spec/model/tt
+# the datasheet's curves from one convert bench run, for example
+# make plots CONVERT_RUN=build/signoff/falsar/spec/convert/tt_fast_1.0
 plots:
-	$(PYTHON) tools/plot_datasheet.py $(MODEL_RUN) --out doc
+	$(PYTHON) tools/plot_datasheet.py $(CONVERT_RUN) --out doc
 
 test:
 	$(PYTHON) -m unittest discover -s tests -t . -v

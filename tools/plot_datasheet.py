@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The datasheet's curves, from the model with the parameters of one model bench run (its extracted array)."""
+"""The datasheet's curves, from the model with the parameters of one convert bench run (extracted array)."""
 import argparse
 import re
 import sys
@@ -105,12 +105,12 @@ def spectrum(params, path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", help="a model bench run folder, holding command.log and extracted/params.json")
+    parser.add_argument("run", help="a convert bench run folder, holding command.log and params.json")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args(argv)
     run, out = Path(args.run), Path(args.out)
     try:
-        params = falsar.read_params(run / "extracted" / "params.json")
+        params = falsar.read_params(run / "params.json")
         values = run_values(run / "command.log")
     except (falsar.ParamsError, OSError) as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)

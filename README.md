@@ -87,5 +87,5 @@ On a fresh machine two commands do all the set-up:
 | `make flow`, `make power-report` | sar_ctrl through the stock flow, and the logic power at 16 MHz and 1.6 MHz from the routed netlist |
 | `make rules` | the own measure of LU.b and the wide-metal spacing on the drawn array and the routed logic |
 | `make equiv` | the clock-gated sar_ctrl against its ungated form |
-| `make plots MODEL_RUN=...` | the datasheet's curves from one model bench run |
+| `make plots CONVERT_RUN=...` | the datasheet's curves from one convert bench run |
 | `make crossings` | each block's shortest bench at ff with 1.08 V and 85 C and at ss with 1.32 V and -40 C, passives opposite, and the comparator at 45% and 55% clock duty |
