@@ -49,13 +49,6 @@ xdrive_n13 UP29 DN29 BN13 VREF VCM VDD VSS driver3
 xdrive_n14 UP30 DN30 BN14 VREF VCM VDD VSS driver3
 xdrive_n15 UP31 DN31 BN15 VREF VCM VDD VSS driver3
 
-* top-plate balance
-* the drawn array's P side carries about 10.7 fF more top-plate parasitic than its N side
-* (extracted, tt), which would leave the two sides with different alpha and open gaps at the
-* codes where the coarse steps of one side meet the fine steps of the other. 2.6u by 2.6u
-* (10.6 fF at tt) on TOPN evens them out.
-xbalance_n TOPN VSS cap_cmim w=2.6u l=2.6u
-
 * comparator
 xcompare TOPP TOPN CLKC FAST DECP DECN VDD VSS comparator
 

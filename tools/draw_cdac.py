@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws cdac_array, both sides' cap_cmim units in one common-centroid array, as GDS."""
+"""Draws cdac_array as GDS: the P and N sides as two halves mirrored about the comparator's axis."""
 
 import argparse
 import os
@@ -32,533 +32,328 @@ MIM_HALF = 1.0
 PLATE_HALF = 1.6
 VMIM_HALF = 0.21
 PAD_HALF = 0.82
+TOPVIA_HALF = 0.21
 
-# unit pitch: the plates sit at the space beside a wide Metal5 line, so that the strips see
-# bottom plates and not the substrate or VSS through the slits between them
-PITCH_X = 3.44
-PITCH_Y = 3.44
+# plates at the space beside a wide Metal5 line
+PITCH = 3.44
 
-# the P and N strips face each other across the two boundary gaps, and the ring
-# pads face the outer strips, so both gaps are widened to cut the top-plate coupling
-BOUNDARY_GAP = 6.0
-CENTRE_GAP = 4.0
-RING_GAP = 4.0
+# each half is 16 columns by 8 rows, column 0 on the drivers' edge and row 0 at the
+# bottom; capitals are the M half's groups (32 down to 1), small letters the L half's,
+# and every group is point-symmetric about the block centre except the two lone units
+ROWS_DRAWN = [
+    "AAAAAAAAaaaaaaaa",
+    "AAAAAAAAaaaaaaaa",
+    "BBBBBBBBbbbbbbbb",
+    ".CCCCDDEFeddcccc",
+    "ccccddefEDDCCCC.",
+    "bbbbbbbbBBBBBBBB",
+    "aaaaaaaaAAAAAAAA",
+    "aaaaaaaaAAAAAAAA",
+]
+# runs whose tracks leave their own row for the next one, to thin the two centre rows' bundles
+MOVED_RUNS = {(3, "c"): 2, (3, "d"): 2, (4, "C"): 5, (4, "D"): 5}
+COLUMNS = len(ROWS_DRAWN[0])
+ROWS = len(ROWS_DRAWN)
 
-# the top-plate bars run between the last unit row and the ring row; the ring
-# row stands 10 um off, because at the unit pitch the bars couple to its pads
-BAR_OFFSET = 2.5
-BAR_WIDTH = 1.64
-RING_ROW_OFFSET = 10.0
+# the columns stand this far from the axis, and the dummy columns this far from the
+# last unit, so that the TopMetal1 strips can end half a gap past the last plate
+AXIS_GAP = 8.0
+SIDE_PITCH = 4.3
 
-# bottom-plate tracks (Metal2 and Metal3) under each row of plates, trunks (Metal3) at the sides
+# series pairs in a row of their own above and below the block, the upper unit on the
+# grid's column two over: each middle plate stands 2.2 um from every other plate
+PAIR_OFFSET = 5.4
+PAIR_SPAN = 7.2
+PAIRS = {"top": [(0, 6), (4, 7)], "bottom": [(0, 14), (4, 15)]}
+
+# bottom-plate tracks (Metal2 and Metal3) under each row, trunks (Metal3) beyond the frame
 TRACK_PITCH = 0.42
+TRACK_SPREAD = 2.4
+JOG_OFFSET = 0.6
 TRACK_WIDTH = 0.2
-TRACKS = 8
 VIA = 0.19
+VIA_OFFSET = 1.395
 TRUNK_PITCH = 0.84
 FRAME_WIDTH = 1.4
 PAD_LENGTH = 0.76
-STEP_OFFSET = 0.5
-GRID = 0.01
-JOIN_PITCH = 0.84
-
-COLUMNS = 16
-ROWS = 17
-CENTRE_COLUMN = (COLUMNS - 1) / 2
-
-# group order within a half, as in the schematic: bottom net index = 8 * half + position
-WEIGHTS = [32, 16, 8, 4, 2, 1, "a", "b"]
-
-SIDE_COLUMNS = {
-    "p": [0, 1, 2, 3, 12, 13, 14, 15],
-    "n": [4, 5, 6, 7, 8, 9, 10, 11],
-}
-
-# P strips meet their bar above the array, N strips below it; the other end of a
-# column is free, and the series pairs' lower units sit there, beside a gap
-EXIT_ROW = {"p": ROWS - 1, "n": 0}
-FREE_ROW = {"p": 0, "n": ROWS - 1}
-
-# lower units of the series pairs (column, direction of the pad's tab) and their groups
-LOWER_UNITS = {
-    "p": [(0, -1, 6), (15, 1, 14), (3, 1, 7), (12, -1, 15)],
-    "n": [(4, -1, 6), (11, 1, 14), (7, 1, 7), (8, -1, 15)],
-}
-
-# slots left empty, one point-symmetric pair a side, at the column ends
-HOLES = {"p": 1, "n": 5}
+MARGIN = VIA / 2 + 0.05
 
 
-def column_x(column):
-    x = column * PITCH_X
-    if column >= 4:
-        x += BOUNDARY_GAP
-    if column >= 8:
-        x += CENTRE_GAP
-    if column >= 12:
-        x += BOUNDARY_GAP
-    if column < 0:
-        x -= RING_GAP
-    if column >= COLUMNS:
-        x += RING_GAP
-    return x
+def group_index(code):
+    return "ABCDEF".index(code) if code.isupper() else 8 + "abcdef".index(code)
+
+
+def runs(codes):
+    """First and last index of each stretch of units, holes breaking them."""
+    found, start = [], None
+    for index, code in enumerate(list(codes) + ["."]):
+        if code != "." and start is None:
+            start = index
+        elif code == "." and start is not None:
+            found.append((start, index - 1))
+            start = None
+    return found
+
+
+def column_u(column):
+    """Distance of a column's centre from the axis."""
+    return AXIS_GAP + (COLUMNS - 1 - column) * PITCH
 
 
 def row_y(row):
-    if row < 0:
-        return -RING_ROW_OFFSET
-    if row >= ROWS:
-        return (ROWS - 1) * PITCH_Y + RING_ROW_OFFSET
-    return row * PITCH_Y
+    return row * PITCH
 
 
-def mirror(slot):
-    column, row = slot
-    return (COLUMNS - 1 - column, ROWS - 1 - row)
+PAIR_Y = {"bottom": -PAIR_OFFSET, "top": row_y(ROWS - 1) + PAIR_OFFSET}
+RING_Y = (PAIR_Y["bottom"] - PAIR_OFFSET, PAIR_Y["top"] + PAIR_OFFSET)
+RING_U = (column_u(COLUMNS - 1) - SIDE_PITCH, column_u(0) + SIDE_PITCH)
 
 
-def bottom_net(side, index):
-    return f"B{side.upper()}{index}"
+class Half:
+    """Draws one side in its own frame: u runs from the axis towards that side's drivers."""
 
-
-def top_net(side):
-    return f"TOP{side.upper()}"
-
-
-def placement():
-    """Returns {slot: (kind, side, index)} for every unit slot of the array."""
-    slots = {}
-    for side, columns in SIDE_COLUMNS.items():
-        taken = {}
-        inward = 1 if FREE_ROW[side] == 0 else -1
-
-        # series pairs: both units at the free end of a column, so that the middle
-        # node stays on Metal5 beside them and never reaches the tracks
-        orphans = []
-        for column, _, index in LOWER_UNITS[side]:
-            lower = (column, FREE_ROW[side])
-            upper = (column, FREE_ROW[side] + inward)
-            taken[lower] = ("lower", side, index)
-            taken[upper] = ("upper", side, index)
-            orphans += [mirror(lower), mirror(upper)]
-
-        hole = (HOLES[side], FREE_ROW[side])
-        taken[hole] = ("hole", side, None)
-        taken[mirror(hole)] = ("hole", side, None)
-
-        # the two single units, nearest the centre
-        inner = min((c for c in columns if c < CENTRE_COLUMN), key=lambda c: abs(c - CENTRE_COLUMN))
-        taken[(inner, 8)] = ("unit", side, 5)
-        taken[mirror((inner, 8))] = ("unit", side, 13)
-
-        # the mirror images of the pair slots are paired across the vertical axis
-        # and go to the two groups of 32
-        orphan_pairs = sorted({tuple(sorted((slot, (COLUMNS - 1 - slot[0], slot[1])))) for slot in orphans})
-        for number, pair in enumerate(orphan_pairs):
-            for slot in pair:
-                taken[slot] = ("unit", side, 0 if number % 2 == 0 else 8)
-        orphan_count = {0: 0, 8: 0}
-        for number in range(len(orphan_pairs)):
-            orphan_count[0 if number % 2 == 0 else 8] += 2
-
-        # the binary groups, two halves alternating, over point-symmetric slot pairs
-        pairs = []
-        for row in list(range(1, 8)) + [8, 0]:
-            for column in columns:
-                slot = (column, row)
-                if slot in taken or mirror(slot) in taken:
-                    continue
-                if row == 8 and column > CENTRE_COLUMN:
-                    continue
-                pairs.append(slot)
-        for position in range(5):
-            for index in (position, 8 + position):
-                count = (WEIGHTS[position] - orphan_count.get(index, 0)) // 2
-                for _ in range(count):
-                    slot = pairs.pop(0)
-                    taken[slot] = ("unit", side, index)
-                    taken[mirror(slot)] = ("unit", side, index)
-        assert not pairs, f"{side}: {len(pairs)} slot pairs left over"
-        fixed = spread(taken, side)
-        balance(taken, side, fixed)
-        slots.update(taken)
-    return slots
-
-
-def spread(taken, side):
-    """Gives the plates beside the floating middle nodes to as many different groups."""
-    uppers = [slot for slot, (kind, s, _) in taken.items() if kind == "upper"]
-    beside = []
-    for column, row in uppers:
-        for slot in ((column - 1, row), (column + 1, row), (column, row + 1), (column, row - 1)):
-            if taken.get(slot, ("",))[0] == "unit" and slot not in beside and mirror(slot) not in beside:
-                beside.append(slot)
-    targets = [0, 8, 1, 9, 2, 10, 3, 11, 4, 12]
-    assert len(beside) <= len(targets), f"{side}: {len(beside)} plates beside the pairs {beside}"
-    fixed = set()
-    for slot, index in zip(sorted(beside), targets):
-        current = taken[slot][2]
-        if current != index:
-            donor = next(other for other, (kind, s, i) in sorted(taken.items())
-                         if kind == "unit" and i == index and other not in fixed
-                         and mirror(other) not in fixed and other not in beside
-                         and mirror(other) not in beside and taken[mirror(other)][2] == index)
-            for place, group in ((donor, current), (slot, index)):
-                taken[place] = ("unit", side, group)
-                taken[mirror(place)] = ("unit", side, group)
-        fixed |= {slot, mirror(slot)}
-    return fixed
-
-
-def balance(taken, side, fixed):
-    """Swaps slot pairs between groups until each group has its share of units beside a gap."""
-    edge = {c for c in SIDE_COLUMNS[side] if any(abs(column_x(c) - column_x(o)) > PITCH_X + 0.01
-                                                 for o in (c - 1, c + 1) if 0 <= o < COLUMNS)}
-    edge |= {c for c in SIDE_COLUMNS[side] if c in (0, COLUMNS - 1)}
-    groups = [i for i in range(16) if i not in (5, 6, 7, 13, 14, 15)]
-    movable = {}
-    for slot, (kind, s, index) in taken.items():
-        if (kind == "unit" and index in groups and slot < mirror(slot)
-                and taken[mirror(slot)][2] == index and slot not in fixed):
-            movable[slot] = index
-
-    def count(index):
-        return sum(1 for slot, (kind, s, i) in taken.items() if kind == "unit" and i == index and slot[0] in edge)
-
-    units = {i: WEIGHTS[i % 8] for i in groups}
-    share = sum(count(i) for i in groups) / sum(units.values())
-
-    def cost():
-        return sum((count(i) - share * units[i]) ** 2 for i in groups)
-
-    best = cost()
-    improved = True
-    while improved:
-        improved = False
-        for a in sorted(movable):
-            for b in sorted(movable):
-                ia, ib = movable[a], movable[b]
-                if ia == ib or (a[0] in edge) == (b[0] in edge) or a[1] != b[1]:
-                    continue
-                for slot, index in ((a, ib), (b, ia)):
-                    taken[slot] = ("unit", side, index)
-                    taken[mirror(slot)] = ("unit", side, index)
-                trial = cost()
-                if trial < best - 1e-9:
-                    best = trial
-                    movable[a], movable[b] = ib, ia
-                    improved = True
-                else:
-                    for slot, index in ((a, ia), (b, ib)):
-                        taken[slot] = ("unit", side, index)
-                        taken[mirror(slot)] = ("unit", side, index)
-
-
-def rect(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
-                             layer=layer[0], datatype=layer[1]))
-
-
-def square(cell, layer, x, y, half):
-    rect(cell, layer, x - half, y - half, x + half, y + half)
-
-
-def label(cell, layer, text, x, y):
-    layer, texttype = TEXT[layer]
-    cell.add(gdstk.Label(text, (x, y), layer=layer, texttype=texttype))
-
-
-def draw_unit(cell, x, y):
-    square(cell, MIM, x, y, MIM_HALF)
-    square(cell, METAL5, x, y, PLATE_HALF)
-    square(cell, VMIM, x, y, VMIM_HALF)
-    square(cell, TOPMETAL1, x, y, PAD_HALF)
-
-
-def draw_tap(cell, x, y):
-    square(cell, ACTIV, x, y, 1.0)
-    square(cell, PSD, x, y, 1.03)
-    square(cell, SUBSTRATE, x, y, 1.0)
-    for i in range(4):
-        for j in range(4):
-            square(cell, CONT, x - 0.54 + 0.36 * i, y - 0.54 + 0.36 * j, 0.08)
-    square(cell, METAL1, x, y, 0.8)
-    for metal in (METAL2, METAL3, METAL4):
-        square(cell, metal, x, y, 0.8)
-    for via in (VIA1, VIA2, VIA3, VIA4):
-        for i in range(3):
-            for j in range(3):
-                square(cell, via, x - 0.5 + 0.5 * i, y - 0.5 + 0.5 * j, VIA / 2)
-
-
-def track_y(row, track, used):
-    pitch = min(PITCH_Y / used, TRACK_PITCH * (TRACKS - 1) / max(used - 1, 1))
-    return row_y(row) + round((track - (used - 1) / 2) * pitch / GRID) * GRID
-
-
-class Router:
-    """Collects the bottom-plate connection points of each row and routes them to the trunks."""
-
-    def __init__(self):
+    def __init__(self, cell, side):
+        self.cell = cell
+        self.side = side
+        self.sign = -1 if side == "p" else 1
         self.points = {}
-        self.low_rows = set()
+        self.local = set()
+        self.jogs = []
 
-    def add(self, row, net, x):
-        self.points.setdefault(row, []).append((net, x))
+    def net(self, index):
+        return f"B{self.side.upper()}{index}"
 
-    def route(self, cell, left_edge, right_edge, bottom, top):
-        self.bottom, self.top = bottom, top
-        self.step_left, self.step_right = left_edge + STEP_OFFSET, right_edge - STEP_OFFSET
-        centre = (column_x(0) + column_x(COLUMNS - 1)) / 2
+    def rect(self, layer, u0, y0, u1, y1):
+        x0, x1 = self.sign * u0, self.sign * u1
+        self.cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                                      layer=layer[0], datatype=layer[1]))
 
-        # a row's points left of the centre reach the left trunk, the others the right one
-        wanted = {}
-        sides = {}
-        for row, points in self.points.items():
-            for net, x in points:
-                side = "left" if x < centre else "right"
-                sides.setdefault(net, set()).add(side)
-                wanted.setdefault(row, {}).setdefault(net, set()).add(side)
+    def square(self, layer, u, y, half):
+        self.rect(layer, u - half, y - half, u + half, y + half)
 
-        nets = sorted(sides)
+    def label(self, layer, text, u, y):
+        layer, texttype = TEXT[layer]
+        self.cell.add(gdstk.Label(text, (self.sign * u, y), layer=layer, texttype=texttype))
 
-        # nets with the most rows take the trunks nearest the array
-        def order(side):
-            on_side = [net for net in nets if side in sides[net]]
-            rows = {net: sum(1 for by_net in wanted.values() if side in by_net.get(net, ())) for net in on_side}
-            return sorted(on_side, key=lambda net: (-rows[net], net))
+    def unit(self, u, y):
+        self.square(MIM, u, y, MIM_HALF)
+        self.square(METAL5, u, y, PLATE_HALF)
+        self.square(VMIM, u, y, VMIM_HALF)
+        self.square(TOPMETAL1, u, y, PAD_HALF)
 
-        left, right = order("left"), order("right")
-        trunk_x = {("left", net): left_edge - k * TRUNK_PITCH for k, net in enumerate(left)}
-        trunk_x.update({("right", net): right_edge + k * TRUNK_PITCH for k, net in enumerate(right)})
+    def bottom(self, index, u, y, kind="via"):
+        self.points.setdefault(y, []).append((self.net(index), u + VIA_OFFSET, kind))
 
-        # each half of a row reaches its own trunk, so no track spans the array
-        # unless it joins the two trunks of a net
-        intervals = {}
-        for row, by_net in wanted.items():
-            for net, used in by_net.items():
-                for side in sorted(used):
-                    xs = [x for n, x in self.points[row] if n == net and (x < centre) == (side == "left")]
-                    if side == "left":
-                        span = (trunk_x[("left", net)], max(xs))
-                    else:
-                        span = (min(xs), trunk_x[("right", net)])
-                    intervals.setdefault(row, []).append((net, span))
+    def draw(self):
+        self.block()
+        self.pairs()
+        self.ring()
+        self.route()
 
-        # the two trunks of a net meet where its two halves of a row come closest,
-        # so the bridge between them is short
-        joins = []
-        for net in (net for net in nets if len(sides[net]) == 2):
-            best = None
-            for row, spans_here in intervals.items():
-                halves = sorted(span for n, span in spans_here if n == net)
-                if len(halves) == 2 and row not in self.low_rows:
-                    gap = halves[1][0] - halves[0][1]
-                    if best is None or gap < best[0]:
-                        best = (gap, row)
-            if best is None:
-                joins.append(net)
-                continue
-            row = best[1]
-            intervals[row] = [(n, span) for n, span in intervals[row] if n != net]
-            intervals[row].append((net, (trunk_x[("left", net)], trunk_x[("right", net)])))
+    def block(self):
+        for row, text in enumerate(ROWS_DRAWN):
+            y = row_y(row)
+            used = [column for column, code in enumerate(text) if code != "."]
+            for column in used:
+                self.unit(column_u(column), y)
+                self.bottom(group_index(text[column]), column_u(column), y)
 
-        # a net whose halves never share a row joins its trunks in a channel below or
-        # above the frame, where no plate needs a via, so neighbouring joins alternate
-        # between Metal2 and Metal4
-        channel = {}
-        for number, net in enumerate(joins):
-            below = number % 2 == 0
-            depth = number // 2
-            y = (self.bottom - depth * JOIN_PITCH) if below else (self.top + depth * JOIN_PITCH)
-            channel[net] = (y, METAL4 if depth % 2 else METAL2)
+            # a moved run's track ends inside the run and reaches the next row's bundle on
+            # a Metal4 jog under the run's own nearest plate
+            for code in sorted(set(text) - {"."}):
+                if (row, code) in MOVED_RUNS:
+                    net = self.net(group_index(code))
+                    jog = column_u(text.index(code)) + JOG_OFFSET
+                    target = row_y(MOVED_RUNS[(row, code)])
+                    self.local.add((y, net))
+                    self.points[y].append((net, jog, "jog"))
+                    self.points.setdefault(target, []).append((net, jog, "jog"))
+                    self.jogs.append((net, jog, y, target))
 
-        spans = {}
-        margin = VIA / 2 + 0.05
-        for row in sorted(intervals):
-            ends = [None] * TRACKS
-            chosen = []
-            for net, (low, high) in sorted(intervals[row], key=lambda item: item[1][0]):
-                for track in range(TRACKS):
-                    if ends[track] is None or ends[track] + 0.6 < low:
-                        ends[track] = high
-                        chosen.append((net, (low, high), track))
-                        break
+        # a TopMetal1 grid over the units, every line ending half a gap past its last plate,
+        # so that each unit sees the same grid around it; beside a hole the ends stop 0.3 um
+        # short, to keep the TopMetal1 space across the hole's corner
+        reach = PLATE_HALF + (PITCH - 2 * PLATE_HALF) / 2
+        short = reach - 0.3
+        for row, text in enumerate(ROWS_DRAWN):
+            for first, last in runs(text):
+                high = short if first > 0 else reach
+                low = short if last < COLUMNS - 1 else reach
+                self.rect(TOPMETAL1, column_u(last) - low, row_y(row) - PAD_HALF,
+                          column_u(first) + high, row_y(row) + PAD_HALF)
+        for column in range(COLUMNS):
+            for first, last in runs([text[column] for text in ROWS_DRAWN]):
+                low = short if first > 0 else reach
+                high = short if last < ROWS - 1 else reach
+                self.rect(TOPMETAL1, column_u(column) - PAD_HALF, row_y(first) - low,
+                          column_u(column) + PAD_HALF, row_y(last) + high)
+        self.label(TOPMETAL1, f"TOP{self.side.upper()}", column_u(COLUMNS // 2), row_y(0))
+
+    def pairs(self):
+        for place, pairs in PAIRS.items():
+            y = PAIR_Y[place]
+            strip_y = row_y(0) if place == "bottom" else row_y(ROWS - 1)
+            outward = 1 if place == "top" else -1
+            for number, (column, index) in enumerate(pairs):
+                upper = column_u(column + 2)
+                lower = upper + PAIR_SPAN
+                self.unit(lower, y)
+                self.unit(upper, y)
+
+                # middle node: the lower unit's pad reaches a tab of the upper unit's plate
+                # through a TopVia1, keeping 1.64 um of TopMetal1 space from the upper pad
+                tab_end = upper + PAD_HALF + 1.66
+                via = tab_end + 0.42 + TOPVIA_HALF
+                self.rect(TOPMETAL1, tab_end, y - PAD_HALF, lower, y + PAD_HALF)
+                self.square(TOPVIA1, via, y, TOPVIA_HALF)
+                self.rect(METAL5, upper, y - TOPVIA_HALF - 0.1, via + TOPVIA_HALF + 0.1, y + TOPVIA_HALF + 0.1)
+
+                # upper unit's pad to the nearest row strip
+                self.rect(TOPMETAL1, upper - PAD_HALF, y, upper + PAD_HALF, strip_y)
+
+                # the second pair's track runs outside the row, clear of the first pair's middle plate
+                if number == 0:
+                    self.bottom(index, lower, y)
                 else:
-                    raise SystemExit(f"row {row}: more than {TRACKS} bottom-plate tracks needed")
-            used = max(track for _, _, track in chosen) + 1
+                    band = y + outward * PAIR_OFFSET / 2
+                    via_u = lower + VIA_OFFSET
+                    self.stack(via_u, y, METAL2)
+                    self.rect(METAL2, via_u - TRACK_WIDTH / 2, y - outward * MARGIN, via_u + TRACK_WIDTH / 2, band)
+                    self.points.setdefault(band, []).append((self.net(index), via_u, "band"))
 
-            # neighbouring tracks alternate between Metal2 and Metal3 inside the array,
-            # and a Metal3 track steps up to Metal4 before it crosses the other trunks
-            alternate = row not in self.low_rows
-            for net, (low, high), track in chosen:
-                y = track_y(row, track, used)
-                upper = alternate and track % 2 == 1
-                if upper:
-                    inner_low, inner_high = max(low, self.step_left), min(high, self.step_right)
-                    rect(cell, METAL3, inner_low - margin, y - TRACK_WIDTH / 2,
-                         inner_high + margin, y + TRACK_WIDTH / 2)
-                    steps = []
-                    if low < self.step_left:
-                        steps.append((low, self.step_left, self.step_left))
-                    if high > self.step_right:
-                        steps.append((self.step_right, high, self.step_right))
-                    for start, end, step in steps:
-                        rect(cell, METAL4, start - margin, y - TRACK_WIDTH / 2, end + margin, y + TRACK_WIDTH / 2)
-                        square(cell, VIA3, step, y, VIA / 2)
-                else:
-                    rect(cell, METAL2, low - margin, y - TRACK_WIDTH / 2, high + margin, y + TRACK_WIDTH / 2)
-                for point_net, x in self.points.get(row, []):
-                    if point_net == net and low - 1e-6 <= x <= high + 1e-6:
-                        square(cell, VIA4, x, y, VIA / 2)
-                        square(cell, METAL4, x, y, 0.19)
-                        square(cell, VIA3, x, y, VIA / 2)
-                        if not upper:
-                            # a pad only as tall as the track, to clear the Metal3 tracks beside it
-                            rect(cell, METAL3, x - PAD_LENGTH / 2, y - TRACK_WIDTH / 2,
-                                 x + PAD_LENGTH / 2, y + TRACK_WIDTH / 2)
-                            square(cell, VIA2, x, y, VIA / 2)
-                for side in ("left", "right"):
-                    x = trunk_x.get((side, net))
-                    if x is not None and low - 1e-6 <= x <= high + 1e-6:
-                        square(cell, VIA3 if upper else VIA2, x, y, VIA / 2)
-                        low_y, high_y = spans.get((side, net), (y, y))
-                        spans[(side, net)] = (min(low_y, y), max(high_y, y))
+    def ring(self):
+        rows = [row_y(row) for row in range(ROWS)] + list(PAIR_Y.values()) + list(RING_Y)
+        slots = [(u, y) for u in RING_U for y in rows]
+        slots += [(column_u(column), y) for column in range(COLUMNS) for y in RING_Y]
+        outer = PLATE_HALF + FRAME_WIDTH
+        low_u, high_u = RING_U[0] - outer, RING_U[1] + outer
+        low_y, high_y = RING_Y[0] - outer, RING_Y[1] + outer
 
-        for net, (y, layer) in channel.items():
-            low, high = trunk_x[("left", net)], trunk_x[("right", net)]
-            rect(cell, layer, low - margin, y - TRACK_WIDTH / 2, high + margin, y + TRACK_WIDTH / 2)
-            for side in ("left", "right"):
-                square(cell, VIA3 if layer == METAL4 else VIA2, trunk_x[(side, net)], y, VIA / 2)
-                low_y, high_y = spans[(side, net)]
-                spans[(side, net)] = (min(low_y, y), max(high_y, y))
-
-        for (side, net), (low, high) in spans.items():
-            x = trunk_x[(side, net)]
-            high = max(high, low + 0.6)
-            rect(cell, METAL3, x - TRACK_WIDTH / 2, low - margin, x + TRACK_WIDTH / 2, high + margin)
-            if side == "left" or "left" not in sides[net]:
-                label(cell, METAL3, net, x, high)
-
-
-def draw(slots):
-    cell = gdstk.Cell("cdac_array")
-    router = Router()
-    strips = {}
-
-    # units
-    for (column, row), (kind, side, index) in sorted(slots.items()):
-        x, y = column_x(column), row_y(row)
-        if kind == "hole":
-            continue
-        draw_unit(cell, x, y)
-        if kind in ("unit", "upper"):
-            low, high = strips.get(column, (y, y))
-            strips[column] = (min(low, y), max(high, y))
-        if kind == "unit":
-            router.add(row, bottom_net(side, index), x + 1.395)
-
-    # lower units of the pairs: the pad carries the middle node over a tab to a bar
-    # of Metal5 in the gap beside the unit, which reaches the upper unit's plate
-    for side, units in LOWER_UNITS.items():
-        inward = 1 if FREE_ROW[side] == 0 else -1
-        for column, direction, index in units:
-            x = column_x(column)
-            y = row_y(FREE_ROW[side])
-            y_upper = row_y(FREE_ROW[side] + inward)
-            rect(cell, TOPMETAL1, x, y - PAD_HALF, x + direction * 2.78, y + PAD_HALF)
-            square(cell, TOPVIA1, x + direction * 2.15, y, 0.21)
-            rect(cell, METAL5, x + direction * 1.84, y - inward * PLATE_HALF,
-                 x + direction * 2.46, y_upper)
-            rect(cell, METAL5, x + direction * 1.5, y_upper - inward * PLATE_HALF,
-                 x + direction * 2.46, y_upper)
-            router.add(FREE_ROW[side], bottom_net(side, index), x - direction * 1.395)
-
-    # holes that a strip crosses get a plate of Metal5 under the strip, tied to the ring
-    shields = []
-    for (column, row), (kind, side, _) in slots.items():
-        if kind == "hole" and row == EXIT_ROW[side]:
-            shields.append((column, row))
-
-    # top-plate strips and bars
-    for side, columns in SIDE_COLUMNS.items():
-        xs = [column_x(c) for c in columns]
-        low_x, high_x = min(xs) - PAD_HALF, max(xs) + PAD_HALF
-        if side == "p":
-            y0 = row_y(ROWS - 1) + BAR_OFFSET
-        else:
-            y0 = row_y(0) - BAR_OFFSET - BAR_WIDTH
-        rect(cell, TOPMETAL1, low_x, y0, high_x, y0 + BAR_WIDTH)
-        label(cell, TOPMETAL1, top_net(side), (low_x + high_x) / 2, y0 + BAR_WIDTH / 2)
-        for column in columns:
-            low, high = strips[column]
-            x = column_x(column)
-            if side == "p":
-                rect(cell, TOPMETAL1, x - PAD_HALF, low - PAD_HALF, x + PAD_HALF, y0 + BAR_WIDTH / 2)
+        # dummies, both plates on VSS through a TopMetal1 tab and a TopVia1 on the frame
+        for u, y in slots:
+            self.unit(u, y)
+            if u in RING_U:
+                direction = -1 if u == RING_U[0] else 1
+                self.rect(TOPMETAL1, u, y - PAD_HALF, u + direction * 2.74, y + PAD_HALF)
+                self.square(TOPVIA1, u + direction * 2.11, y, TOPVIA_HALF)
             else:
-                rect(cell, TOPMETAL1, x - PAD_HALF, y0 + BAR_WIDTH / 2, x + PAD_HALF, high + PAD_HALF)
+                direction = -1 if y == RING_Y[0] else 1
+                self.rect(TOPMETAL1, u - PAD_HALF, y, u + PAD_HALF, y + direction * 2.74)
+                self.square(TOPVIA1, u, y + direction * 2.11, TOPVIA_HALF)
 
-    # dummy ring, both plates on VSS through a tab of TopMetal1 over the frame
-    left, right = column_x(-1), column_x(COLUMNS)
-    bottom, top = row_y(-1), row_y(ROWS)
-    ring = [(c, r) for c in (-1, COLUMNS) for r in range(-1, ROWS + 1)]
-    ring += [(c, r) for c in range(COLUMNS) for r in (-1, ROWS)]
-    for column, row in ring:
-        x, y = column_x(column), row_y(row)
-        draw_unit(cell, x, y)
-        if column in (-1, COLUMNS):
-            direction = -1 if column < 0 else 1
-            rect(cell, TOPMETAL1, x, y - PAD_HALF, x + direction * 2.74, y + PAD_HALF)
-            square(cell, TOPVIA1, x + direction * 2.11, y, 0.21)
-        else:
-            direction = -1 if row < 0 else 1
-            rect(cell, TOPMETAL1, x - PAD_HALF, y, x + PAD_HALF, y + direction * 2.74)
-            square(cell, TOPVIA1, x, y + direction * 2.11, 0.21)
+        # Metal5 frame on VSS, merged with the dummy plates and reaching the axis
+        self.rect(METAL5, 0, low_y, RING_U[0] - PLATE_HALF, high_y)
+        self.rect(METAL5, RING_U[1] + PLATE_HALF, low_y, high_u, high_y)
+        self.rect(METAL5, low_u, low_y, high_u, RING_Y[0] - PLATE_HALF)
+        self.rect(METAL5, low_u, RING_Y[1] + PLATE_HALF, high_u, high_y)
+        if self.side == "p":
+            self.label(METAL5, "VSS", RING_U[0] / 2, (low_y + high_y) / 2)
 
-    # frame of Metal5 on VSS, merged with the ring plates
-    outer = PLATE_HALF + FRAME_WIDTH
-    rect(cell, METAL5, left - outer, bottom - outer, left - PLATE_HALF, top + outer)
-    rect(cell, METAL5, right + PLATE_HALF, bottom - outer, right + outer, top + outer)
-    rect(cell, METAL5, left - outer, bottom - outer, right + outer, bottom - PLATE_HALF)
-    rect(cell, METAL5, left - outer, top + PLATE_HALF, right + outer, top + outer)
-    label(cell, METAL5, "VSS", left - PLATE_HALF - FRAME_WIDTH / 2, (bottom + top) / 2)
+        # substrate ties just outside the two corners on the axis side
+        for y in (low_y - 1.1, high_y + 1.1):
+            self.tap(low_u + 1.6, y)
 
-    for column, row in shields:
-        x, y = column_x(column), row_y(row)
-        ring_y = row_y(-1 if row == 0 else ROWS)
-        square(cell, METAL5, x, y, PLATE_HALF)
-        rect(cell, METAL5, x - 0.15, y, x + 0.15, ring_y)
+    def tap(self, u, y):
+        self.square(ACTIV, u, y, 1.0)
+        self.square(PSD, u, y, 1.03)
+        self.square(SUBSTRATE, u, y, 1.0)
+        for i in range(4):
+            for j in range(4):
+                self.square(CONT, u - 0.54 + 0.36 * i, y - 0.54 + 0.36 * j, 0.08)
+        for metal in (METAL1, METAL2, METAL3, METAL4):
+            self.square(metal, u, y, 0.8)
+        for via in (VIA1, VIA2, VIA3, VIA4):
+            for i in range(3):
+                for j in range(3):
+                    self.square(via, u - 0.5 + 0.5 * i, y - 0.5 + 0.5 * j, VIA / 2)
+        self.square(METAL5, u, y, 1.15)
 
-    # the middle node of a pair floats, so the rows under the upper units keep
-    # every track on Metal2, far below the plates, to keep other groups' charge off it
-    for side in SIDE_COLUMNS:
-        router.low_rows.add(FREE_ROW[side] + (1 if FREE_ROW[side] == 0 else -1))
+    def stack(self, u, y, layer):
+        """Via stack from a plate down to a track on layer."""
+        self.square(VIA4, u, y, VIA / 2)
+        self.square(METAL4, u, y, 0.19)
+        self.square(VIA3, u, y, VIA / 2)
+        if layer == METAL2:
+            # a pad only as tall as the track, to clear the Metal3 tracks beside it
+            self.rect(METAL3, u - PAD_LENGTH / 2, y - TRACK_WIDTH / 2, u + PAD_LENGTH / 2, y + TRACK_WIDTH / 2)
+            self.square(VIA2, u, y, VIA / 2)
 
-    # substrate ties at two corners of the frame
-    for x, y in ((left - 2.4, bottom - 2.4), (right + 2.4, top + 2.4)):
-        draw_tap(cell, x, y)
-        square(cell, METAL5, x, y, 1.0)
+    def route(self):
+        nets = [self.net(index) for index in range(16)]
+        trunk_start = RING_U[1] + PLATE_HALF + FRAME_WIDTH + 1.0
+        trunk = {net: trunk_start + k * TRUNK_PITCH for k, net in enumerate(nets)}
+        step = trunk_start - 0.5
+        spans = {}
+        placed = {}
 
-    # bottom-plate tracks and trunks
-    trunk_left = left - outer - 1.0
-    trunk_right = right + outer + 1.0
-    router.route(cell, trunk_left, trunk_right, bottom - outer - 1.0, top + outer + 1.0)
-    return cell
+        for y, points in sorted(self.points.items()):
+            by_net = {}
+            for net, u, kind in points:
+                by_net.setdefault(net, []).append((u, kind))
+
+            # tracks that do not overlap share a slot
+            slots, chosen = [], []
+            for net in sorted(by_net, key=lambda net: min(u for u, _ in by_net[net])):
+                start = min(u for u, _ in by_net[net])
+                end = max(u for u, _ in by_net[net]) if (y, net) in self.local else trunk[net]
+                slot = next((k for k, last in enumerate(slots) if last + 0.6 < start), len(slots))
+                slots[slot:slot + 1] = [end]
+                chosen.append((net, start, end, slot))
+            pitch = max(TRACK_PITCH, TRACK_SPREAD / max(len(slots) - 1, 1))
+
+            for net, start, end, track in chosen:
+                offset = (track - (len(slots) - 1) / 2) * pitch
+                track_y = y + round(offset / 0.005) * 0.005
+                layer = METAL3 if track % 2 else METAL2
+                placed[(y, net)] = (track_y, layer)
+
+                if (y, net) in self.local:
+                    self.rect(layer, start - MARGIN, track_y - TRACK_WIDTH / 2, end + MARGIN, track_y + TRACK_WIDTH / 2)
+
+                # a Metal3 track steps up to Metal4 before it crosses the other trunks
+                elif layer == METAL3:
+                    self.rect(METAL3, start - MARGIN, track_y - TRACK_WIDTH / 2, step + MARGIN, track_y + TRACK_WIDTH / 2)
+                    self.rect(METAL4, step - MARGIN, track_y - TRACK_WIDTH / 2, trunk[net] + MARGIN,
+                              track_y + TRACK_WIDTH / 2)
+                    self.square(VIA3, step, track_y, VIA / 2)
+                    self.square(VIA3, trunk[net], track_y, VIA / 2)
+                else:
+                    self.rect(METAL2, start - MARGIN, track_y - TRACK_WIDTH / 2, trunk[net] + MARGIN,
+                              track_y + TRACK_WIDTH / 2)
+                    self.square(VIA2, trunk[net], track_y, VIA / 2)
+                for u, kind in by_net[net]:
+                    if kind == "via":
+                        self.stack(u, track_y, layer)
+                if (y, net) not in self.local:
+                    low, high = spans.get(net, (track_y, track_y))
+                    spans[net] = (min(low, track_y), max(high, track_y))
+
+        for net, u, source, target in self.jogs:
+            ends = [placed[(source, net)], placed[(target, net)]]
+            low, high = sorted(track_y for track_y, _ in ends)
+            self.rect(METAL4, u - TRACK_WIDTH / 2, low - MARGIN, u + TRACK_WIDTH / 2, high + MARGIN)
+            for track_y, layer in ends:
+                self.square(VIA3, u, track_y, VIA / 2)
+                if layer == METAL2:
+                    self.rect(METAL3, u - PAD_LENGTH / 2, track_y - TRACK_WIDTH / 2, u + PAD_LENGTH / 2,
+                              track_y + TRACK_WIDTH / 2)
+                    self.square(VIA2, u, track_y, VIA / 2)
+
+        for net, (low, high) in spans.items():
+            u = trunk[net]
+            self.rect(METAL3, u - TRACK_WIDTH / 2, low - MARGIN, u + TRACK_WIDTH / 2, max(high, low + 0.6) + MARGIN)
+            self.label(METAL3, net, u, high)
 
 
-def report(slots):
+def report():
     lines = []
-    for side in ("p", "n"):
-        for index in range(16):
-            members = [slot for slot, (kind, s, i) in slots.items()
-                       if s == side and i == index and kind != "hole"]
-            xs = [column_x(c) for c, _ in members]
-            ys = [row_y(r) for _, r in members]
-            cx = sum(xs) / len(xs) - (column_x(0) + column_x(COLUMNS - 1)) / 2
-            cy = sum(ys) / len(ys) - row_y(ROWS - 1) / 2
-            beside = sum(1 for c, _ in members if c in (0, 3, 4, 7, 8, 11, 12, 15))
-            lines.append(f"{bottom_net(side, index):5s} units {len(members):2d} beside a gap {beside:2d} "
-                         f"centroid offset {cx:+.3f} {cy:+.3f} um")
+    centre_u, centre_y = (column_u(0) + column_u(COLUMNS - 1)) / 2, row_y(ROWS - 1) / 2
+    for code in "ABCDEFabcdef":
+        members = [(column_u(column), row_y(row)) for row, text in enumerate(ROWS_DRAWN)
+                   for column, unit in enumerate(text) if unit == code]
+        du = sum(u for u, _ in members) / len(members) - centre_u
+        dy = sum(y for _, y in members) / len(members) - centre_y
+        lines.append(f"group {group_index(code):2d} units {len(members):2d} centroid offset {du:+.3f} {dy:+.3f} um")
     return "\n".join(lines)
 
 
@@ -568,11 +363,13 @@ def main():
     parser.add_argument("--report", action="store_true", help="print each group's centroid")
     args = parser.parse_args()
 
-    slots = placement()
     if args.report:
-        print(report(slots))
+        print(report())
+    cell = gdstk.Cell("cdac_array")
+    for side in ("p", "n"):
+        Half(cell, side).draw()
     library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(draw(slots))
+    library.add(cell)
     os.makedirs(os.path.dirname(os.path.abspath(args.out)), exist_ok=True)
     library.write_gds(args.out)
 

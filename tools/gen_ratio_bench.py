@@ -78,6 +78,14 @@ def main():
         out.append(f".meas tran cx_{name} param='qx_{name}*1e15/({side}_high-{side}_low)'")
 
     out.append("")
+    out.append("* the two top plates' coupling, each read while the other plate is ramped")
+    out.append(".meas tran q_top_pn integ i(vsource_n) from=15n to=50n")
+    out.append(".meas tran q_top_np integ i(vsource_p) from=55n to=90n")
+    out.append(".meas tran top_coupling_ff param='max(abs(q_top_pn)*1e15/(p_high-p_low),abs(q_top_np)*1e15/(n_high-n_low))'")
+    out.append(f".meas tran cross_ff param='{largest([f'abs(cx_{net[1:]})' for net in nets])}'")
+    out.append(".meas tran coupling_ff param='max(cross_ff,top_coupling_ff)'")
+
+    out.append("")
     out.append("* each group over its side's mean unit, and the error in units")
     for side in "pn":
         total = "+".join(f"c_{side}{index}" for index in range(16))
