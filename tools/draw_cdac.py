@@ -34,8 +34,10 @@ VMIM_HALF = 0.21
 PAD_HALF = 0.82
 TOPVIA_HALF = 0.21
 
-# plates at the space beside a wide Metal5 line
+# plates at the space beside a wide Metal5 line along a row; the rows stand further apart,
+# to cut the coupling between the plates of different groups
 PITCH = 3.44
+ROW_PITCH = 3.8
 
 # each half is 16 columns by 8 rows, column 0 on the drivers' edge and row 0 at the
 # bottom; capitals are the M half's groups (32 down to 1), small letters the L half's,
@@ -57,19 +59,20 @@ ROWS = len(ROWS_DRAWN)
 
 # the columns stand this far from the axis, and the dummy columns this far from the
 # last unit, so that the TopMetal1 strips can end half a gap past the last plate
-AXIS_GAP = 8.0
-SIDE_PITCH = 4.3
+AXIS_GAP = 9.7
+SIDE_PITCH = 6.0
 
 # series pairs in a row of their own above and below the block, the upper unit on the
-# grid's column two over: each middle plate stands 2.2 um from every other plate
-PAIR_OFFSET = 5.4
+# grid's column two over: each middle plate stands 2.1 um or more from every other plate
+PAIR_OFFSET = 5.5
+RING_OFFSET = 7.0
 PAIR_SPAN = 7.2
 PAIRS = {"top": [(0, 6), (4, 7)], "bottom": [(0, 14), (4, 15)]}
 
 # bottom-plate tracks (Metal2 and Metal3) under each row, trunks (Metal3) beyond the frame
 TRACK_PITCH = 0.42
 TRACK_SPREAD = 2.4
-JOG_OFFSET = 0.6
+JOG_OFFSET = 0.85
 TRACK_WIDTH = 0.2
 VIA = 0.19
 VIA_OFFSET = 1.395
@@ -101,11 +104,11 @@ def column_u(column):
 
 
 def row_y(row):
-    return row * PITCH
+    return row * ROW_PITCH
 
 
 PAIR_Y = {"bottom": -PAIR_OFFSET, "top": row_y(ROWS - 1) + PAIR_OFFSET}
-RING_Y = (PAIR_Y["bottom"] - PAIR_OFFSET, PAIR_Y["top"] + PAIR_OFFSET)
+RING_Y = (PAIR_Y["bottom"] - RING_OFFSET, PAIR_Y["top"] + RING_OFFSET)
 RING_U = (column_u(COLUMNS - 1) - SIDE_PITCH, column_u(0) + SIDE_PITCH)
 
 
@@ -170,26 +173,29 @@ class Half:
                     self.points.setdefault(target, []).append((net, jog, "jog"))
                     self.jogs.append((net, jog, y, target))
 
-        # a TopMetal1 grid over the units, every line ending half a gap past its last plate,
-        # so that each unit sees the same grid around it; beside a hole the ends stop 0.3 um
-        # short, to keep the TopMetal1 space across the hole's corner
+        # a TopMetal1 grid over the units, a line on every row and on every other column, each
+        # ending half a gap past its last plate; every group but the lone units has half its
+        # units on the column lines. Beside a hole the ends stop 0.3 um short, to keep the
+        # TopMetal1 space across the hole's corner.
         reach = PLATE_HALF + (PITCH - 2 * PLATE_HALF) / 2
-        short = reach - 0.3
+        reach_y = PLATE_HALF + (ROW_PITCH - 2 * PLATE_HALF) / 2
         for row, text in enumerate(ROWS_DRAWN):
             for first, last in runs(text):
-                high = short if first > 0 else reach
-                low = short if last < COLUMNS - 1 else reach
+                high = reach - 0.3 if first > 0 else reach
+                low = reach - 0.3 if last < COLUMNS - 1 else reach
                 self.rect(TOPMETAL1, column_u(last) - low, row_y(row) - PAD_HALF,
                           column_u(first) + high, row_y(row) + PAD_HALF)
-        for column in range(COLUMNS):
+        for column in range(0, COLUMNS, 2):
             for first, last in runs([text[column] for text in ROWS_DRAWN]):
-                low = short if first > 0 else reach
-                high = short if last < ROWS - 1 else reach
+                low = reach_y - 0.3 if first > 0 else reach_y
+                high = reach_y - 0.3 if last < ROWS - 1 else reach_y
                 self.rect(TOPMETAL1, column_u(column) - PAD_HALF, row_y(first) - low,
                           column_u(column) + PAD_HALF, row_y(last) + high)
         self.label(TOPMETAL1, f"TOP{self.side.upper()}", column_u(COLUMNS // 2), row_y(0))
 
     def pairs(self):
+        reach = PLATE_HALF + (PITCH - 2 * PLATE_HALF) / 2
+        reach_y = PLATE_HALF + (ROW_PITCH - 2 * PLATE_HALF) / 2
         for place, pairs in PAIRS.items():
             y = PAIR_Y[place]
             strip_y = row_y(0) if place == "bottom" else row_y(ROWS - 1)
@@ -210,6 +216,18 @@ class Half:
 
                 # upper unit's pad to the nearest row strip
                 self.rect(TOPMETAL1, upper - PAD_HALF, y, upper + PAD_HALF, strip_y)
+
+                # both units get the grid's arms where no other TopMetal1 lies, so that each
+                # plate of the pair sees what a unit of the block sees
+                self.rect(TOPMETAL1, upper - reach, y - PAD_HALF, upper, y + PAD_HALF)
+                self.rect(TOPMETAL1, upper - PAD_HALF, y, upper + PAD_HALF, y + outward * reach_y)
+                self.rect(TOPMETAL1, lower, y - PAD_HALF, lower + reach, y + PAD_HALF)
+                self.rect(TOPMETAL1, lower - PAD_HALF, y - reach_y, lower + PAD_HALF, y + reach_y)
+
+                # a Metal2 plate of the pair's own bottom net under the middle plate takes the middle
+                # node's coupling off the substrate, where it would count as top-plate parasitic
+                self.rect(METAL2, upper - PLATE_HALF, y - PLATE_HALF, upper + PLATE_HALF, y + PLATE_HALF)
+                self.rect(METAL2, upper, y - TRACK_WIDTH / 2, lower + VIA_OFFSET, y + TRACK_WIDTH / 2)
 
                 # the second pair's track runs outside the row, clear of the first pair's middle plate
                 if number == 0:
