@@ -1239,3 +1239,99 @@ the second conversion, while ff_hot in the fast range and the other corners conv
 failure falls on a comparator clock edge, and no step bound found so far passes every corner.
 dc_error, convert_gain, convert_offset and convert_dout stand in ``signoff/pending`` with their
 figures from the corners that converted.
+
+Mirrored halves of the drawn array
+----------------------------------
+
+``tools/draw_cdac.py`` now draws the array as two halves mirrored about the comparator's axis,
+the P side left of it and the N side right of it, each 16 columns by 8 rows of its own side's
+units inside its own ring of dummies on a Metal5 VSS frame. The rows hold the groups as runs
+(``ROWS_DRAWN`` in the script): the groups of 32 and 16 in full half-rows, the smaller groups in
+the two centre rows, every group point-symmetric about the half's centre except the two lone
+units, which sit 2.4 µm off it on the diagonal. The series pairs stand in a row of their own above
+and below the block. Every track of a side runs under that side's own rows to Metal3 trunks on
+the outer edge, where its drivers are, and the top plate is a TopMetal1 grid over the half's own
+units. The extraction holds 160.3 fF between bottom nets (none between the two sides),
+146.7 fF from bottom nets to VSS and no coupling from a bottom net to the other side's top
+plate, against 549, 188 and 264 fF for the first drawing. The top-plate balance capacitor is
+gone from ``falsar_core``.
+
+The bottom-plate wiring's share of the model's reference energy at tt was computed with
+``model/falsar.py`` (``energy_parts``) from the parameters of the model bench's tt run of the
+tree before the redraw, with Cu, the group ratios, the couplings and the wire figures of each
+drawing's ``cdac_ratio`` run at tt put in, and Cp at 29.5 fF a side. Systematic DNL and INL are
+the same model's transitions on that array with no mismatch, noise or offset. A group of the L
+half costs about five times as much wiring energy per fF as one of the M half, because the L half
+returns to VREF in every conversion.
+
+.. list-table::
+   :header-rows: 1
+
+   * - drawing
+     - wiring, C·VREF²
+     - DNL, INL (LSB)
+     - top-plate parasitic
+     - run
+   * - 1, rows at the 3.44 µm pitch, a full grid, tracks under their own rows
+     - 16.90
+     - 0.066, 0.147
+     - 28.79 to 29.32 fF
+     - ``build/runs/arr_a2``, ``build/runs/cp_a2``
+   * - 2, the centre rows' long tracks moved to the next rows on Metal4 jogs
+     - 16.15
+     - 0.068, 0.153
+     - not run
+     - ``build/runs/arr_a3``
+   * - 3, rows at a 3.8 µm pitch, dummy columns 6 µm out, a grid line on every other column
+     - 13.10
+     - 0.049, 0.127
+     - 30.02 (tt) and 30.07 fF (ss_hot)
+     - ``build/runs/arr_a7``, ``build/runs/cp_a7``
+   * - 4, a Metal2 plate of the pair's bottom net under each middle plate, the pair units
+       given the grid's arms
+     - 13.30
+     - 0.049, 0.123
+     - 29.17 to 29.70 fF
+     - ``build/runs/arr_final2``, ``build/runs/cp_final2``
+
+Failures met on the way:
+
+.. list-table::
+   :header-rows: 1
+
+   * - failure
+     - cause
+     - fix
+   * - groups 4, 5 and 13 up to 0.023 units high, INL 0.166 LSB
+     - a single TopMetal1 spine over the gap between the centre columns covered the plate margins
+       of the lone units and the groups of 2, which sit there
+     - the grid covers every unit alike, and every group but the lone units has half its units on
+       a column line
+   * - TopMetal1 notch (TM1.b) at the two holes
+     - grid lines ending half a gap past the plates on both sides of a hole's corner
+     - ends beside a hole stop 0.3 µm short
+   * - series pairs at 0.471 and 0.487 units, INL 0.15 LSB from them alone
+     - the pair units had a bare pad where the block's units have grid arms over the plate margin
+     - arms over the pair units wherever no other TopMetal1 lies
+   * - the groups of 32 0.017 units low with only the rows of different groups spaced apart
+     - the units beside a wider gap saw more of the grid's fringe than those of the outer rows
+     - every row at the same 3.8 µm pitch
+   * - top-plate parasitic 30.07 fF at ss_hot (attempt 3)
+     - the middle node's coupling to the substrate, which a series pair turns into top-plate
+       parasitic, and the upper units' extra arms
+     - the Metal2 plate under each middle plate, no extra arms on the upper units; a plate that
+       also covered the gap to the lower unit brought the parasitic lower but raised the pairs to
+       0.527 units and INL to 0.285 LSB (``build/runs/arr_a9``)
+
+On the fourth drawing ``signoff run signoff/cdac_array.toml -j 2 --out build/runs/arr_final2``
+passes DRC, LVS, group_ratio (0.012 to 0.014 units), half_ratio (0.0014 to 0.0017 units) and
+top_plate_coupling (0.0045 to 0.0048 fF, the two top plates; no bottom net reaches the other
+side's top plate above 0.0001 fF), and the planted fault is caught by LVS. ``signoff sim
+signoff/falsar.toml cdac_cp --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2 --out
+build/runs/cp_final2`` gives a top-plate parasitic of 29.17 to 29.70 fF a side (ss_hot the
+largest) and a difference between the sides of -0.168 to -0.004 fF with no balance capacitor,
+so top_plate_balance now holds the sides within 0.5 fF. With each side's own Cp at tt the model
+gives 0.049 LSB of DNL and 0.127 LSB of INL on the drawn array without mismatch, 13.30 C·VREF² of
+wiring energy in 67.1, and 0.176 and 0.196 LSB of rms DNL and INL at 1% unit sigma. These are
+figures of ``model/falsar.py`` on the parameters named above, not of a model bench run. The
+series pairs come out at 0.489 and 0.503 units. The array is 168.1 µm by 62.1 µm with its trunks.

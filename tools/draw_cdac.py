@@ -57,8 +57,8 @@ MOVED_RUNS = {(3, "c"): 2, (3, "d"): 2, (4, "C"): 5, (4, "D"): 5}
 COLUMNS = len(ROWS_DRAWN[0])
 ROWS = len(ROWS_DRAWN)
 
-# the columns stand this far from the axis, and the dummy columns this far from the
-# last unit, so that the TopMetal1 strips can end half a gap past the last plate
+# the dummy columns stand 6 um from the last units, so that the grid's line ends see
+# little of them, and the two halves' dummy tabs keep the TopMetal1 space across the axis
 AXIS_GAP = 9.7
 SIDE_PITCH = 6.0
 
@@ -217,10 +217,8 @@ class Half:
                 # upper unit's pad to the nearest row strip
                 self.rect(TOPMETAL1, upper - PAD_HALF, y, upper + PAD_HALF, strip_y)
 
-                # both units get the grid's arms where no other TopMetal1 lies, so that each
-                # plate of the pair sees what a unit of the block sees
-                self.rect(TOPMETAL1, upper - reach, y - PAD_HALF, upper, y + PAD_HALF)
-                self.rect(TOPMETAL1, upper - PAD_HALF, y, upper + PAD_HALF, y + outward * reach_y)
+                # the lower unit gets the grid's arms, so that its capacitor matches a unit of the
+                # block; the upper unit keeps a bare pad, since its arms would add top-plate parasitic
                 self.rect(TOPMETAL1, lower, y - PAD_HALF, lower + reach, y + PAD_HALF)
                 self.rect(TOPMETAL1, lower - PAD_HALF, y - reach_y, lower + PAD_HALF, y + reach_y)
 

@@ -35,11 +35,11 @@ The analog core is hand-written SPICE on sg13_lv transistors and cap_cmim capaci
 | flow: setup and hold slack, slow and fast, 5% derate; violations | at least 0 ns; 0 | setup 3.633 ns (slow), 4.579 ns (fast); hold 0.315 ns (slow), 0.127 ns (fast); 0 violations | routed logic | F |
 | logic bench and reset test | 0 failures, 0 unknown outputs | 0 and 0 | RTL in Icarus | S2 |
 | tgate_droop | at most 0.25 LSB | 0.657 LSB, not met | schematic | S2 |
-| top_plate_parasitic | at most 30 fF | 37.1 to 38.0 fF, not met | extracted array | S2 |
-| DRC, LVS, group_ratio, half_ratio of the drawn array | 0 errors, match, 0.1 and 0.06 units | 0 errors, match, 0.054 to 0.065 and 0.037 to 0.044 units | layout | A |
+| top_plate_parasitic, top_plate_balance | at most 30 fF a side; sides within 0.5 fF | 29.17 to 29.70 fF; -0.168 to -0.004 fF, with no balance capacitor | extracted array | C |
+| DRC, LVS, group_ratio, half_ratio, top_plate_coupling of the drawn array | 0 errors, match, 0.1 and 0.06 units, 0.1 fF | 0 errors, match, 0.012 to 0.014 and 0.0014 to 0.0017 units, 0.0048 fF | layout | A |
 | LU.b and wide-metal spacing, own script | 0 violations | 0 on the array and on the routed logic | layout | CI |
 
-Runs: S2 is `signoff run signoff/falsar.toml -j 6 --out build/signoff_s2` of 2026-12-25 on the tree before sar_ctrl's clock gates (the gated sequencer is proven equal on every output, and its convert run at tt gives the same codes). A is `signoff run signoff/cdac_array.toml --out build/runs/arr_pitch`. F is `signoff sim signoff/falsar.toml flow --out build/runs/flow_final` and P `signoff sim signoff/falsar.toml power --at fast=1,0 --out build/runs/power_final`, both on the gated sequencer. CI repeats every row in `build/signoff/falsar` and `build/signoff/cdac_array`, and prints the own rule script's counts.
+Runs: S2 is `signoff run signoff/falsar.toml -j 6 --out build/signoff_s2` of 2026-12-25 on the tree before sar_ctrl's clock gates (the gated sequencer is proven equal on every output, and its convert run at tt gives the same codes). A is `signoff run signoff/cdac_array.toml -j 2 --out build/runs/arr_final2` and C is `signoff sim signoff/falsar.toml cdac_cp --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2 --out build/runs/cp_final2`, both on the mirrored array; the S2 figures that depend on the array (dc_error, the model's rows) come from the first drawn array. F is `signoff sim signoff/falsar.toml flow --out build/runs/flow_final` and P `signoff sim signoff/falsar.toml power --at fast=1,0 --out build/runs/power_final`, both on the gated sequencer. CI repeats every row in `build/signoff/falsar` and `build/signoff/cdac_array`, and prints the own rule script's counts.
 
 Rows that are not met, and parts that are not built, are listed with their reasons in `signoff/pending`. The reference energy is far above the 16 C·VREF² limit: the scheme itself needs 39.5 on ideal capacitors once the return to track is counted, and the drawn array's bottom-plate wiring, the drivers and the comparator's kickback add the rest (`doc/design_notes.rst`).
 
@@ -49,10 +49,10 @@ Rows that are not met, and parts that are not built, are listed with their reaso
 |---|---|
 | `cells/tgate.spice` | sampling switch: three-NMOS stack and a PMOS in its own switched well |
 | `cells/cdac_array.spice` | both sides of the split DAC, 134 units a side in 16 groups (made by `tools/gen_cdac.py`) |
-| `tools/draw_cdac.py` | the drawn array: 268 units in a common-centroid placement inside a ring of dummies tied to VSS, built as `build/gds/cdac_array.gds` |
+| `tools/draw_cdac.py` | the drawn array: two mirrored halves of 134 units, each a common centroid of its own side inside a ring of dummies tied to VSS, built as `build/gds/cdac_array.gds` |
 | `cells/driver3.spice` | three-level bottom-plate driver (VREF, VCM, VSS), 32 devices with break-before-make interlocks |
 | `cells/comparator.spice` | PMOS-input StrongARM, NAND output latch, narrow and wide tail legs, tail cut after the decision in the fast range |
-| `cells/falsar_core.spice` | the analog core: two tgates, the array, 32 drivers, the comparator and the top-plate balance capacitor |
+| `cells/falsar_core.spice` | the analog core: two tgates, the array, 32 drivers and the comparator |
 | `rtl/sar_ctrl.sv` | the SAR sequence, driver states, DOUT and DRDY |
 | `benches/falsar_harness.spice` | sources, clock, sar_ctrl through d_cosim and kit buffers around the core (made by `tools/gen_harness.py`) |
 | `model/falsar.py` | the Python model: switching table, comparisons, charge by step, spectrum and mismatch |
@@ -66,7 +66,7 @@ Transistor sizes start from gm/ID tables that `tools/gmid.py` makes from the kit
 
 ![drawn array](doc/cdac_array.png)
 
-The drawn array is 132.8 µm by 88.4 µm. The P side takes the outer columns and the N side the centre columns, each column under one TopMetal1 strip, and every bottom plate reaches Metal3 trunks at the sides over Metal2 and Metal3 tracks. The picture is made by `make png`.
+The drawn array is 168.1 µm by 62.1 µm. The P side is drawn left of the comparator's axis and the N side as its mirror image on the right, each half a common centroid of its own 134 units under its own TopMetal1 grid, with its bottom-plate tracks running under its own rows to Metal3 trunks on its outer edge. The picture is made by `make png`.
 
 ## Use
 
