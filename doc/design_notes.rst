@@ -1248,7 +1248,7 @@ the P side left of it and the N side right of it, each 16 columns by 8 rows of i
 units inside its own ring of dummies on a Metal5 VSS frame. The rows hold the groups as runs
 (``ROWS_DRAWN`` in the script): the groups of 32 and 16 in full half-rows, the smaller groups in
 the two centre rows, every group point-symmetric about the half's centre except the two lone
-units, which sit 2.4 µm off it on the diagonal. The series pairs stand in a row of their own above
+units, which sit 2.6 µm off it on the diagonal. The series pairs stand in a row of their own above
 and below the block. Every track of a side runs under that side's own rows to Metal3 trunks on
 the outer edge, where its drivers are, and the top plate is a TopMetal1 grid over the half's own
 units. The extraction holds 160.3 fF between bottom nets (none between the two sides),
