@@ -1335,3 +1335,11 @@ gives 0.049 LSB of DNL and 0.127 LSB of INL on the drawn array without mismatch,
 wiring energy in 67.1, and 0.176 and 0.196 LSB of rms DNL and INL at 1% unit sigma. These are
 figures of ``model/falsar.py`` on the parameters named above, not of a model bench run. The
 series pairs come out at 0.489 and 0.503 units. The array is 168.1 µm by 62.1 µm with its trunks.
+
+The planted fault that hung the balance capacitor on the wrong side went with the capacitor.
+Its place is taken by ``top_wire_side``, which enters the P side's estimated top-plate wire to
+the comparator as 30 fF instead of 3 fF. In a patched copy of the tree ``cdac_cp`` at ss_hot
+gives 56.68 fF on the P side and a difference of 26.99 fF between the sides, and
+``model/falsar.py`` with the mirrored array's tt figures and Cp of 56.5 and 29.5 fF gives an SNDR
+of 50.0 dB against 60.0 dB with both sides at 29.5 fF. The fault's own run, the model bench at
+ss_hot with and without the patch, was not made.
