@@ -93,11 +93,15 @@ xbuf_dn30 dn30 dn_n vdd vss sg13g2_buf_1
 xbuf_up31 up31 up_n vdd vss sg13g2_buf_1
 xbuf_dn31 dn31 dn_n vdd vss sg13g2_buf_1
 
-* the L half of P falls at 92 ns, that of N at 182 ns
-vup_p up_p 0 pwl(0 {vdd} 92n {vdd} 93n 0)
-vdn_p dn_p 0 pwl(0 0 92n 0 93n {vdd})
-vup_n up_n 0 pwl(0 {vdd} 182n {vdd} 183n 0)
-vdn_n dn_n 0 pwl(0 0 182n 0 183n {vdd})
+* one side's L half falls at 92 ns in each of two runs, P in the first and N in the second.
+* both runs start from the same state because the other plate follows a step partly through
+* the comparator's tail node, which a first step leaves discharged
+.param step_p_at = 92n
+.param step_n_at = 1
+vup_p up_p 0 pwl(0 {vdd} {step_p_at} {vdd} {step_p_at + 1n} 0)
+vdn_p dn_p 0 pwl(0 0 {step_p_at} 0 {step_p_at + 1n} {vdd})
+vup_n up_n 0 pwl(0 {vdd} {step_n_at} {vdd} {step_n_at + 1n} 0)
+vdn_n dn_n 0 pwl(0 0 {step_n_at} 0 {step_n_at + 1n} {vdd})
 
 * core, decisions loaded with the next stage
 xcore vip vin sample clkc fast
@@ -114,22 +118,34 @@ xload_n decn_load decn vdd vss sg13g2_buf_1
 
 
 .save v(xcore.topp) v(xcore.topn) v(vref)
-.tran 0.1n 222n
+.tran 0.1n 132n
 
 * each step against the drift of an equal window before it, in V
-.meas tran p_before find v(xcore.topp) at=50n
-.meas tran p_start find v(xcore.topp) at=90n
-.meas tran p_end find v(xcore.topp) at=130n
-.meas tran pn_start find v(xcore.topn) at=90n
-.meas tran pn_end find v(xcore.topn) at=130n
-.meas tran n_before find v(xcore.topn) at=140n
-.meas tran n_start find v(xcore.topn) at=180n
-.meas tran n_end find v(xcore.topn) at=220n
-.meas tran np_start find v(xcore.topp) at=180n
-.meas tran np_end find v(xcore.topp) at=220n
-.meas tran step_p param='(p_end-p_start)-(p_start-p_before)'
-.meas tran step_n param='(n_end-n_start)-(n_start-n_before)'
-.meas tran step_p_other param='pn_end-pn_start'
-.meas tran step_n_other param='np_end-np_start'
+.control
+run
+meas tran own_before find v(xcore.topp) at=50n
+meas tran own_start find v(xcore.topp) at=90n
+meas tran own_end find v(xcore.topp) at=130n
+meas tran other_before find v(xcore.topn) at=50n
+meas tran other_start find v(xcore.topn) at=90n
+meas tran other_end find v(xcore.topn) at=130n
+let step_p = (own_end - own_start) - (own_start - own_before)
+let step_p_other = (other_end - other_start) - (other_start - other_before)
+print step_p step_p_other
+
+alterparam step_p_at = 1
+alterparam step_n_at = 92n
+reset
+run
+meas tran own_before find v(xcore.topn) at=50n
+meas tran own_start find v(xcore.topn) at=90n
+meas tran own_end find v(xcore.topn) at=130n
+meas tran other_before find v(xcore.topp) at=50n
+meas tran other_start find v(xcore.topp) at=90n
+meas tran other_end find v(xcore.topp) at=130n
+let step_n = (own_end - own_start) - (own_start - own_before)
+let step_n_other = (other_end - other_start) - (other_start - other_before)
+print step_n step_n_other
+.endc
 
 .end

@@ -1343,3 +1343,22 @@ gives 56.68 fF on the P side and a difference of 26.99 fF between the sides, and
 ``model/falsar.py`` with the mirrored array's tt figures and Cp of 56.5 and 29.5 fF gives an SNDR
 of 50.0 dB against 60.0 dB with both sides at 29.5 fF. The fault's own run, the model bench at
 ss_hot with and without the patch, was not made.
+
+Coupling between the top plates measured in the wrong state
+-----------------------------------------------------------
+
+The first model bench runs on the mirrored array gave an rms DNL of 0.302 LSB at ff_hot and
+0.232 at ss_hot against 0.176 at tt, with a systematic DNL without mismatch of 0.236 LSB at
+ff_hot (run ``build/runs/model_arr``). The array is symmetric, but the coupling of each side's
+L-half step onto the other top plate, which ``benches/cdac_step.sp`` measures in the whole core,
+came out 2.5 times larger for P than for N at ff_hot (1.61 mV against 0.64 mV on a 0.48 V
+step). The model turns such a difference into a difference of α between the sides, and so into
+wide and narrow codes at the seams. The bench stepped P first and N 90 ns later. The other plate
+follows a step partly through the comparator's tail node, which floats while the comparator is
+in reset, and P's step left that node discharged for N's. Returning P's L half before N's step
+did not help (1.57 mV against 0.68 mV, run ``build/runs/model_step2``), because nothing
+recharges the tail node in reset. The bench now runs twice, P stepping in the first run and N in
+the second, each from the same state, and takes the other plate's drift over an equal window
+before the step off its move. Both sides then give 1.57 mV at ff_hot and 0.77 mV at tt, rms DNL
+is 0.178 LSB at ff_hot and 0.176 at tt, and the systematic DNL and INL of the drawn array are
+0.055 and 0.142 LSB at ff_hot, 0.051 and 0.135 at tt (run ``build/runs/model_step3``).
