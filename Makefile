@@ -109,7 +109,7 @@ $(FLOW_WORK)/power_fast.rpt: $(FLOW_FINAL) flow/power.sh flow/power.tcl $(POWER_
 	flow/power.sh $(POWER_VCD_FAST) $(POWER_VCD_LOW) $(POWER_SCOPE)
 
 convert: all
-	signoff sim signoff/falsar.toml convert --corner tt --at fast=1
+	signoff sim signoff/falsar.toml convert --corner tt --at fast=1 --samples 0
 
 # two mismatch samples a seed, each seed in its own run folder
 MISMATCH_SEEDS ?= 2 3 4
