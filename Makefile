@@ -3,7 +3,7 @@ CORNERS := tt ss ff
 
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all cells gds gmid logic test convert mismatch crossings png rules plots equiv clean flow flow-check power-report
+.PHONY: all cells gds gmid logic test convert mismatch timestep-case timestep-bounds crossings png rules plots equiv clean flow flow-check power-report
 
 all: cells gds gmid logic
 
@@ -110,6 +110,28 @@ $(FLOW_WORK)/power_fast.rpt: $(FLOW_FINAL) flow/power.sh flow/power.tcl $(POWER_
 
 convert: all
 	signoff sim signoff/falsar.toml convert --corner tt --at fast=1
+
+# the stopped time step cases rerun alone, every node written over their last stretch:
+# ff_cold in the low-power range at a 16th of the period and ff_hot in the fast range at an 8th
+timestep-case: all
+	status=0; \
+	signoff sim timestep.toml timestep_case --corner ff_cold --at fast=0 --at steps=16 --at stop_us=19.39 \
+		--at window_ns=15 --samples 0 -j 1 --out build/timestep/case_ff_cold_f0 || status=1; \
+	signoff sim timestep.toml timestep_case --corner ff_hot --at fast=1 --at steps=8 --at stop_us=4.57 \
+		--at window_ns=5 --samples 0 -j 1 --out build/timestep/case_ff_hot_f1 || status=1; \
+	exit $$status
+
+# the same two cases, all nine conversions at three step bounds
+TIMESTEP_BOUNDS ?= 8,16,40
+TIMESTEP_JOBS ?= 3
+
+timestep-bounds: all
+	status=0; \
+	signoff sim timestep.toml convert_step --corner ff_cold --at fast=0 --at steps=$(TIMESTEP_BOUNDS) \
+		--at conversions=9 --samples 0 -j $(TIMESTEP_JOBS) --out build/timestep/bounds_ff_cold_f0 || status=1; \
+	signoff sim timestep.toml convert_step --corner ff_hot --at fast=1 --at steps=$(TIMESTEP_BOUNDS) \
+		--at conversions=9 --samples 0 -j $(TIMESTEP_JOBS) --out build/timestep/bounds_ff_hot_f1 || status=1; \
+	exit $$status
 
 # two mismatch samples a seed, each seed in its own run folder
 MISMATCH_SEEDS ?= 2 3 4
