@@ -1239,3 +1239,120 @@ the second conversion, while ff_hot in the fast range and the other corners conv
 failure falls on a comparator clock edge, and no step bound found so far passes every corner.
 dc_error, convert_gain, convert_offset and convert_dout stand in ``signoff/pending`` with their
 figures from the corners that converted.
+
+Time step stops at the comparator's decision
+--------------------------------------------
+
+The stopped conversion was rerun alone with every node saved over its last 15 ns
+(``make timestep-case``, the deck ``benches/timestep_case.sp``; hand copies of the sign-off deck in
+``build/runs/ts_probe1`` for ff_cold in the low-power range at a 16th of the period and
+``build/runs/ts_probe2`` for ff_hot in the fast range at an 8th). Both stop exactly as in CI, at
+19.3876 µs and 4.56545 µs.
+
+The step in the message is the last cut, not a breakpoint. ngspice sets the smallest step to
+1e-11 of the step bound, 3.906e-19 s at a 16th of the 625 ns period and 7.8125e-20 s at an 8th of
+62.5 ns, and divides the step by 8 when a Newton iteration fails. The two messages give
+4.88281e-20 s and 9.76563e-21 s, one eighth of each, so the last attempt was a Newton failure at
+the smallest step. A breakpoint cut can't give that step: XSPICE clears permanent breakpoints
+closer than ten smallest steps to the present time, and a code model can't set a temporary one
+that close either. With ``set ngdebug`` the same run prints "non-convergence, node vref is nan"
+(``build/runs/ts_probe3``). The Newton solution had become NaN, and ngspice's convergence test
+returns on a NaN before it records a node, which is why the cause is unrecorded. About 1160
+iterations went into the last time point, so the step shrank over many failed attempts.
+
+No logic event falls there. In both cases the last accepted points sit on the comparator's
+decision: the latch node DP has reached the threshold of its inverter (0.653 V and 0.721 V), DPB
+is falling at 0.4 V/ns and faster, and the NAND output latch (DECP, DECN) has just begun to flip.
+The clock had its last edge 12.6 ns and 2.5 ns before, DECP_BUF is still at VDD, no logic output
+moves and no bridge input is near its threshold. The low-power case's last accepted steps
+were 0.78 ns and 0.44 ns, long against the flip of the output latch. The kit's PSP103
+(``psp103.va``) has no Newton voltage limiting, and ngspice's OSDI load starts every iteration
+from the previous iterate, including the retries after a failed attempt. Once an iterate across
+the flip runs off to NaN, every shorter retry starts from it and fails the same way, down to the
+smallest step. Which attempt first meets the near-singular latch depends on the whole step
+history, which is why a change of the step bound only moved the stop between corners.
+
+Any small change to the run passes the same window: trapezoidal integration (the flip then falls
+inside one 312 ps step and converges), 10 fF on DECP and DECN, or bridge thresholds 0.3 and 0.7 of
+VDD (runs ``build/runs/ts_e1_trap``, ``ts_e2_load``, ``ts_e3_split``). A change that passes
+this window does not show a cause by itself, so the mend was chosen where the mechanism is and
+then run at both corners and three step bounds (below). The output latch's nodes are DECP and
+DECN, which leave the core for the logic, and the harness gave them no wiring. They now carry
+10 fF each to VSS (100 µm of Metal2 at 0.1 fF/µm, typed out by ``tools/gen_harness.py``). That
+is about twice the node capacitance that the latch had from its own gates and the decision
+buffers, so its flip spreads over several time steps, which the truncation error control follows
+(``ts_e2_load``: steps of 7 to 76 ps through the flip, where the unloaded run's last accepted step
+before it was 0.44 ns). The comparator itself would be the better
+place: a capacitance on DPB and DNB, or inverters between the latch and the output NAND latch
+sized so that it can't flip faster than DP rises. cells/comparator.spice was not changed here.
+
+Convert transient at three step bounds
+--------------------------------------
+
+``make timestep-bounds`` runs the convert deck (as ``benches/convert_step.sp``, with the step
+bound and the number of conversions as parameters) at the two corners that stopped, at a step
+bound of an 8th, a 16th and a 40th of the clock period. Without the wiring on DECP and DECN, ff_cold
+in the low-power range stopped at 19.3876 µs at a 16th (``build/runs/ts_ffc0_base``) and ff_hot in
+the fast range at 4.56545 µs at an 8th (``build/runs/ts_probe2``). With it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, range
+     - step bound
+     - result
+     - error_lsb
+     - codes of the eight inputs
+     - CPU time
+     - run under ``build/``
+   * - ff_cold, low-power
+     - 1/8
+     - converted
+     - 1.015
+     - 22 185 375 508 513 675 864 1000
+     - 720 s
+     - ``timestep/bounds_ff_cold_f0_s8``
+   * - ff_cold, low-power
+     - 1/16
+     - converted
+     - 1.015
+     - 22 185 375 508 513 675 864 1000
+     - 774 s
+     - ``runs/ts_mend_ffc0``
+   * - ff_cold, low-power
+     - 1/40
+     - converted
+     - 1.015
+     - 22 185 375 508 513 675 864 1000
+     - 780 s
+     - ``timestep/bounds_ff_cold_f0_s40``
+   * - ff_hot, fast
+     - 1/8
+     - converted
+     - 0.405
+     - 23 185 375 509 513 674 864 999
+     - 717 s
+     - ``timestep/bounds_ff_hot_f1_s8``
+   * - ff_hot, fast
+     - 1/16
+     - converted
+     - 0.405
+     - 23 185 375 509 513 674 864 999
+     - 705 s
+     - ``timestep/bounds_ff_hot_f1_s16``
+   * - ff_hot, fast
+     - 1/40
+     - converted
+     - 0.405
+     - 23 185 375 509 513 674 864 999
+     - 759 s
+     - ``timestep/bounds_ff_hot_f1_s40``
+
+These runs were made one bound at a time with the commands of the make target, before the
+convert deck took its own truncation setting (below), so they ran at the configuration's
+``xtrtol`` of 7. The bound of a 16th at ff_cold is the convert bench itself (``signoff sim signoff/falsar.toml
+convert``). DOUT matched the decisions in every conversion. At tt in the fast range the codes
+with the wiring are those without it (26 187 376 508 513 673 862 997, error 0.846 LSB, runs
+``build/runs/ts_base_tt_f1`` and ``build/runs/ts_mend_tt_f1``), and the top plates at the 90
+decision instants differ by at most 0.09 µV. The other corners were not rerun with the change,
+and the whole sign-off run was not repeated.
