@@ -245,11 +245,13 @@ eight inputs at tt to the same codes. P is ``signoff sim signoff/falsar.toml pow
 --out build/runs/flow_final``, both on the gated sequencer. CI repeats every row.
 
 At ff_hot in the fast range the converter's transient stopped in run S2 with "timestep too
-small" at the fifth conversion. With the bench's time step bounded to a 16th of the period it
-converts the eight inputs there with an error of 0.405 LSB (run ``build/runs/convv2``), but the
-same bound stops the transient at ff_cold in the low-power range, on a comparator clock edge.
-dc_error, convert_gain, convert_offset and convert_dout are therefore listed as pending with the
-figures of the corners that converted.
+small" at the fifth conversion, and at ff_cold in the low-power range in a later CI run. Both
+stops were a Newton iteration running off to NaN across the flip of the comparator's output
+latch. With the decision nets loaded by their wiring to the logic, both corners convert the eight
+inputs at a step bound of an 8th, a 16th and a 40th of the period, with errors of 0.405 LSB
+(ff_hot) and 1.015 LSB (ff_cold) (``doc/design_notes.rst``). The whole sign-off run has not been
+repeated with the change, so dc_error, convert_gain, convert_offset and convert_dout are still
+listed as pending with the figures of S2.
 
 Figures of merit
 ----------------

@@ -22,7 +22,7 @@ The analog core is hand-written SPICE on sg13_lv transistors and cap_cmim capaci
 
 | row | limit | figure | source | run |
 |---|---|---|---|---|
-| dc_error: eight DC inputs after gain and offset removal, both ranges, five corners | at most 2 LSB | 0.405 to 1.039 LSB at every corner that converted; one corner stops on a time step, so the row is pending (see the datasheet) | extracted array | S2 |
+| dc_error: eight DC inputs after gain and offset removal, both ranges, five corners | at most 2 LSB | 0.405 to 1.039 LSB at every corner that converted; the two corners that stopped on a time step now convert, but the whole run is not repeated yet, so the row is pending (see the datasheet) | extracted array | S2 |
 | convert_mismatch: the same with the kit's mismatch, two fixed seeds | at most 2 LSB | 0.725 and 0.846 LSB | extracted array | S2 |
 | sndr: -1 dBFS, fast range, ss_hot | at least 55 dB (58 stretch) | 59.6 dB | model | S2 |
 | dnl_rms, inl_rms: 1% unit sigma | at most 0.3 LSB | 0.39 to 0.58 and 0.33 to 0.40 LSB, not met | model | S2 |
