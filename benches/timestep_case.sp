@@ -11,6 +11,9 @@ FALSAR timestep_case: the convert deck up to a given time, every node saved over
 .tran {period/40} {stop_us*1u} {stop_us*1u-window_ns*1n} {period/steps}
 
 .control
+* twice the configuration's xtrtol: a fifth less CPU time, top plates within 0.01 LSB
+* (doc/design_notes.rst). ngspice reads it as the run starts, and it overrides .option trtol
+set xtrtol=14
 save all
 run
 rusage all

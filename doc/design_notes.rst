@@ -1356,3 +1356,124 @@ with the wiring are those without it (26 187 376 508 513 673 862 997, error 0.84
 ``build/runs/ts_base_tt_f1`` and ``build/runs/ts_mend_tt_f1``), and the top plates at the 90
 decision instants differ by at most 0.09 µV. The other corners were not rerun with the change,
 and the whole sign-off run was not repeated.
+
+Run time of the convert transient, further attempts
+---------------------------------------------------
+
+At tt in the fast range the nine-conversion transient with the decision wiring takes 720 s of CPU
+(``build/runs/ts_mend_tt_f1``), and 701 s without it (``build/runs/ts_base_tt_f1``, 19,670
+accepted and 5,735 rejected time points, 92,336 Newton iterations). Device evaluation is most of
+it. A third of the time points fall within 2 ns after each rising clock edge (the logic's outputs,
+the buffers and the drivers switching) and nearly half within 6 ns after each falling edge (the
+comparator's decision). Each attempt was measured on the first two conversions (the convert deck
+up to 2.34 µs, hand copies of the sign-off deck under ``build/runs/``) with ``rusage all``, and
+compared with the unchanged window at the 20 decision instants. These runs shared the machine
+with six to nine other simulations, so their times compare only with each other.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - CPU time
+     - accepted points
+     - rejected points
+     - Newton iterations
+     - largest top-plate change
+     - run
+   * - none
+     - 161 s
+     - 4650
+     - 1282
+     - 21244
+     - 
+     - ``ts_win_base``
+   * - logic output delay of d_cosim 200 ps instead of 50 ps
+     - 160 s
+     - 4582
+     - 1154
+     - 20874
+     - 0.004 LSB
+     - ``ts_win_delay``
+   * - bridge edges into the buffers 200 ps instead of 50 ps
+     - 163 s
+     - 4640
+     - 1258
+     - 21671
+     - 0.004 LSB
+     - ``ts_win_edges``
+   * - ``maxord=3``
+     - 168 s
+     - 4650
+     - 1282
+     - 21244
+     - 0
+     - ``ts_win_maxord``
+   * - one kit inverter a logic output (``sg13g2_inv_1``, bridge driven by an inverted copy)
+     - 146 s
+     - 4535
+     - 1170
+     - 20430
+     - 0.002 LSB
+     - ``ts_win_inv``
+   * - ``xtrtol`` 14 instead of 7
+     - 126 s
+     - 3835
+     - 897
+     - 17408
+     - 0.007 LSB
+     - ``ts_win_trtol``
+   * - ``reltol`` 1e-3 instead of 1e-4
+     - 89 s
+     - 2610
+     - 348
+     - 11717
+     - 1.87 LSB
+     - ``ts_win_reltol``
+
+The logic's delay and the bridges' edges move the rejected points little, because the steps at
+the clock edges are set by the clock's own 1 ns edge and by the drivers, not by the bridges.
+``maxord=3`` leaves every point where it was. The relative tolerance is far the largest lever but
+changes the answer: two decisions flip and the first code moves from 26 to 25, so it is not used.
+The truncation tolerance alone leaves the top plates within 0.01 LSB and cuts a fifth of the
+time, so the convert deck sets ``xtrtol`` to 14 in its own control block (the variable is read
+when the run starts, and a ``.option trtol`` in the deck is overridden by it). The kit inverter
+saves 9 % more but replaces the buffer cell that the harness stands for, and was left out.
+A driver3 with fewer devices was not attempted here: its three rows would have to be rerun at
+their corners.
+
+With the setting in the convert deck, the whole nine-conversion transient was rerun at the
+three corners that matter here:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, range
+     - CPU time, xtrtol 7
+     - CPU time, xtrtol 14
+     - codes
+     - largest top-plate change
+     - runs under ``build/runs/``
+   * - tt, fast
+     - 720 s
+     - 565 s
+     - the same, error 0.846 LSB
+     - 0.008 LSB
+     - ``ts_mend_tt_f1``, ``ts_x14_tt_f1``
+   * - ff_cold, low-power
+     - 774 s
+     - 627 s
+     - the same, error 1.015 LSB
+     - 0.006 LSB
+     - ``ts_mend_ffc0``, ``ts_x14_ff_cold_f0``
+   * - ff_hot, fast
+     - 705 s
+     - 575 s
+     - the same, error 0.405 LSB
+     - 0.007 LSB
+     - ``../timestep/bounds_ff_hot_f1_s16``, ``ts_x14_ff_hot_f1``
+
+The runs at the two corners that stopped also show that the looser truncation did not bring the
+stop back. The mean VREF energy at tt moves from 102.43 to 101.82 C·VREF² (0.6 %). At tt the
+transient now takes 9.4 minutes of CPU with six to nine simulations on the machine, inside 10
+minutes and still above the plan's 5. The other corners and the low-power range at tt were not
+rerun with the setting.
