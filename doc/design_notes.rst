@@ -1243,11 +1243,15 @@ figures from the corners that converted.
 Time step stops at the comparator's decision
 --------------------------------------------
 
-The stopped conversion was rerun alone with every node saved over its last 15 ns
-(``make timestep-case``, the deck ``benches/timestep_case.sp``; hand copies of the sign-off deck in
-``build/runs/ts_probe1`` for ff_cold in the low-power range at a 16th of the period and
-``build/runs/ts_probe2`` for ff_hot in the fast range at an 8th). Both stop exactly as in CI, at
-19.3876 µs and 4.56545 µs.
+The stopped conversions were rerun alone from hand copies of the sign-off deck, stopping shortly
+after the failure and saving every node from the clock edge before it (``build/runs/ts_probe1``
+for ff_cold in the low-power range at a 16th of the period, ``build/runs/ts_probe2`` for ff_hot
+in the fast range at an 8th). Both stop exactly as in CI, at 19.3876 µs and 4.56545 µs.
+``make timestep-case`` runs the same two windows through signoff with the present bench
+(``benches/timestep_case.sp``, every node written to ``timestep_case.raw``). With the mend
+below and the convert deck's present truncation setting both pass their stop, to 19.39 µs in
+126 s and to 4.57 µs in 277 s of CPU (``build/timestep/case_ff_cold_f0``,
+``build/timestep/case_ff_hot_f1``).
 
 The step in the message is the last cut, not a breakpoint. ngspice sets the smallest step to
 1e-11 of the step bound, 3.906e-19 s at a 16th of the 625 ns period and 7.8125e-20 s at an 8th of
@@ -1266,8 +1270,9 @@ is falling at 0.4 V/ns and faster, and the NAND output latch (DECP, DECN) has ju
 The clock had its last edge 12.6 ns and 2.5 ns before, DECP_BUF is still at VDD, no logic output
 moves and no bridge input is near its threshold. The low-power case's last accepted steps
 were 0.78 ns and 0.44 ns, long against the flip of the output latch. The kit's PSP103
-(``psp103.va``) has no Newton voltage limiting, and ngspice's OSDI load starts every iteration
-from the previous iterate, including the retries after a failed attempt. Once an iterate across
+(``psp103.va``) has no Newton voltage limiting, and ngspice's OSDI load evaluates every iteration at
+the previous iterate, which after a failed attempt is that attempt's last one (as far as the
+public source of ``osdiload.c`` and ``dctran.c`` shows). Once an iterate across
 the flip runs off to NaN, every shorter retry starts from it and fails the same way, down to the
 smallest step. Which attempt first meets the near-singular latch depends on the whole step
 history, which is why a change of the step bound only moved the stop between corners.
@@ -1282,8 +1287,7 @@ DECN, which leave the core for the logic, and the harness gave them no wiring. T
 is about twice the node capacitance that the latch had from its own gates and the decision
 buffers, so its flip spreads over several time steps, which the truncation error control follows
 (``ts_e2_load``: steps of 7 to 76 ps through the flip, where the unloaded run's last accepted step
-before it was 0.44 ns). The comparator itself would be the better
-place: a capacitance on DPB and DNB, or inverters between the latch and the output NAND latch
+before it was 0.44 ns). The comparator itself would be the better place: a capacitance on DPB and DNB, or inverters between the latch and the output NAND latch
 sized so that it can't flip faster than DP rises. cells/comparator.spice was not changed here.
 
 Convert transient at three step bounds
