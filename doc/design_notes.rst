@@ -1479,5 +1479,8 @@ three corners that matter here:
 The runs at the two corners that stopped also show that the looser truncation did not bring the
 stop back. The mean VREF energy at tt moves from 102.43 to 101.82 C·VREF² (0.6 %). At tt the
 transient now takes 9.4 minutes of CPU with six to nine simulations on the machine, inside 10
-minutes and still above the plan's 5. The other corners and the low-power range at tt were not
-rerun with the setting.
+minutes and still above the plan's 5. With the final deck the low-power range at tt converts in
+615 s (error 0.705 LSB, run ``build/runs/ts_x14_tt_f0``) and ss_cold in the fast range in 627 s
+(0.631 LSB, as in the sign-off run S1, ``build/runs/ts_x14_ss_cold_f1``), with DOUT matching the
+decisions. ss_hot in both ranges, ss_cold in the low-power range, ff_hot in the low-power range
+and ff_cold in the fast range were not rerun with the final deck.
