@@ -88,4 +88,6 @@ On a fresh machine two commands do all the set-up:
 | `make rules` | the own measure of LU.b and the wide-metal spacing on the drawn array and the routed logic |
 | `make equiv` | the clock-gated sar_ctrl against its ungated form |
 | `make plots MODEL_RUN=...` | the datasheet's curves from one model bench run |
+| `make timestep-case` | the two convert windows that once stopped on a time step (ff_cold low-power, ff_hot fast), every node saved |
+| `make timestep-bounds` | the same two corners, all nine conversions at a step bound of an 8th, a 16th and a 40th of the period |
 | `make crossings` | each block's shortest bench at ff with 1.08 V and 85 C and at ss with 1.32 V and -40 C, passives opposite, and the comparator at 45% and 55% clock duty |
