@@ -1362,3 +1362,248 @@ the second, each from the same state, and takes the other plate's drift over an 
 before the step off its move. Both sides then give 1.57 mV at ff_hot and 0.77 mV at tt, rms DNL
 is 0.178 LSB at ff_hot and 0.176 at tt, and the systematic DNL and INL of the drawn array are
 0.055 and 0.142 LSB at ff_hot, 0.051 and 0.135 at tt (run ``build/runs/model_step3``).
+
+Time step stops at the comparator's decision
+--------------------------------------------
+
+The stopped conversions were rerun alone from hand copies of the sign-off deck, stopping shortly
+after the failure and saving every node from the clock edge before it (``build/runs/ts_probe1``
+for ff_cold in the low-power range at a 16th of the period, ``build/runs/ts_probe2`` for ff_hot
+in the fast range at an 8th). Both stop exactly as in CI, at 19.3876 µs and 4.56545 µs.
+``make timestep-case`` runs the same two windows through signoff with the present bench
+(``benches/timestep_case.sp``, every node written to ``timestep_case.raw``). With the mend
+below and the convert deck's present truncation setting both pass their stop, to 19.39 µs in
+126 s and to 4.57 µs in 277 s of CPU (``build/timestep/case_ff_cold_f0``,
+``build/timestep/case_ff_hot_f1``).
+
+The step in the message is the last cut, not a breakpoint. ngspice sets the smallest step to
+1e-11 of the step bound, 3.906e-19 s at a 16th of the 625 ns period and 7.8125e-20 s at an 8th of
+62.5 ns, and divides the step by 8 when a Newton iteration fails. The two messages give
+4.88281e-20 s and 9.76563e-21 s, one eighth of each, so the last attempt was a Newton failure at
+the smallest step. A breakpoint cut can't give that step: XSPICE clears permanent breakpoints
+closer than ten smallest steps to the present time, and a code model can't set a temporary one
+that close either. With ``set ngdebug`` the same run prints "non-convergence, node vref is nan"
+(``build/runs/ts_probe3``). The Newton solution had become NaN, and ngspice's convergence test
+returns on a NaN before it records a node, which is why the cause is unrecorded. About 1160
+iterations went into the last time point, so the step shrank over many failed attempts.
+
+No logic event falls there. In both cases the last accepted points sit on the comparator's
+decision: the latch node DP has reached the threshold of its inverter (0.653 V and 0.721 V), DPB
+is falling at 0.4 V/ns and faster, and the NAND output latch (DECP, DECN) has just begun to flip.
+The clock had its last edge 12.6 ns and 2.5 ns before, DECP_BUF is still at VDD, no logic output
+moves and no bridge input is near its threshold. The low-power case's last accepted steps
+were 0.78 ns and 0.44 ns, long against the flip of the output latch. The kit's PSP103
+(``psp103.va``) has no Newton voltage limiting, and ngspice's OSDI load evaluates every iteration at
+the previous iterate, which after a failed attempt is that attempt's last one (as far as the
+public source of ``osdiload.c`` and ``dctran.c`` shows). Once an iterate across
+the flip runs off to NaN, every shorter retry starts from it and fails the same way, down to the
+smallest step. Which attempt first meets the near-singular latch depends on the whole step
+history, which is why a change of the step bound only moved the stop between corners.
+
+Any small change to the run passes the same window: trapezoidal integration (the flip then falls
+inside one 312 ps step and converges), 10 fF on DECP and DECN, or bridge thresholds 0.3 and 0.7 of
+VDD (runs ``build/runs/ts_e1_trap``, ``ts_e2_load``, ``ts_e3_split``). A change that passes
+this window does not show a cause by itself, so the mend was chosen where the mechanism is and
+then run at both corners and three step bounds (below). The output latch's nodes are DECP and
+DECN, which leave the core for the logic, and the harness gave them no wiring. They now carry
+10 fF each to VSS (100 µm of Metal2 at 0.1 fF/µm, typed out by ``tools/gen_harness.py``). That
+is about twice the node capacitance that the latch had from its own gates and the decision
+buffers, so its flip spreads over several time steps, which the truncation error control follows
+(``ts_e2_load``: steps of 7 to 76 ps through the flip, where the unloaded run's last accepted step
+before it was 0.44 ns). The comparator itself would be the better place: a capacitance on DPB and DNB, or inverters between the latch and the output NAND latch
+sized so that it can't flip faster than DP rises. cells/comparator.spice was not changed here.
+
+Convert transient at three step bounds
+--------------------------------------
+
+``make timestep-bounds`` runs the convert deck (as ``benches/convert_step.sp``, with the step
+bound and the number of conversions as parameters) at the two corners that stopped, at a step
+bound of an 8th, a 16th and a 40th of the clock period. Without the wiring on DECP and DECN, ff_cold
+in the low-power range stopped at 19.3876 µs at a 16th (``build/runs/ts_ffc0_base``) and ff_hot in
+the fast range at 4.56545 µs at an 8th (``build/runs/ts_probe2``). With it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, range
+     - step bound
+     - result
+     - error_lsb
+     - codes of the eight inputs
+     - CPU time
+     - run under ``build/``
+   * - ff_cold, low-power
+     - 1/8
+     - converted
+     - 1.015
+     - 22 185 375 508 513 675 864 1000
+     - 720 s
+     - ``timestep/bounds_ff_cold_f0_s8``
+   * - ff_cold, low-power
+     - 1/16
+     - converted
+     - 1.015
+     - 22 185 375 508 513 675 864 1000
+     - 774 s
+     - ``runs/ts_mend_ffc0``
+   * - ff_cold, low-power
+     - 1/40
+     - converted
+     - 1.015
+     - 22 185 375 508 513 675 864 1000
+     - 780 s
+     - ``timestep/bounds_ff_cold_f0_s40``
+   * - ff_hot, fast
+     - 1/8
+     - converted
+     - 0.405
+     - 23 185 375 509 513 674 864 999
+     - 717 s
+     - ``timestep/bounds_ff_hot_f1_s8``
+   * - ff_hot, fast
+     - 1/16
+     - converted
+     - 0.405
+     - 23 185 375 509 513 674 864 999
+     - 705 s
+     - ``timestep/bounds_ff_hot_f1_s16``
+   * - ff_hot, fast
+     - 1/40
+     - converted
+     - 0.405
+     - 23 185 375 509 513 674 864 999
+     - 759 s
+     - ``timestep/bounds_ff_hot_f1_s40``
+
+These runs were made one bound at a time with the commands of the make target, before the
+convert deck took its own truncation setting (below), so they ran at the configuration's
+``xtrtol`` of 7. The bound of a 16th at ff_cold is the convert bench itself (``signoff sim signoff/falsar.toml
+convert``). DOUT matched the decisions in every conversion. At tt in the fast range the codes
+with the wiring are those without it (26 187 376 508 513 673 862 997, error 0.846 LSB, runs
+``build/runs/ts_base_tt_f1`` and ``build/runs/ts_mend_tt_f1``), and the top plates at the 90
+decision instants differ by at most 0.09 µV. The other corners were not rerun with the change,
+and the whole sign-off run was not repeated.
+
+Run time of the convert transient, further attempts
+---------------------------------------------------
+
+At tt in the fast range the nine-conversion transient with the decision wiring takes 720 s of CPU
+(``build/runs/ts_mend_tt_f1``), and 701 s without it (``build/runs/ts_base_tt_f1``, 19,670
+accepted and 5,735 rejected time points, 92,336 Newton iterations). Device evaluation is most of
+it. A third of the time points fall within 2 ns after each rising clock edge (the logic's outputs,
+the buffers and the drivers switching) and nearly half within 6 ns after each falling edge (the
+comparator's decision). Each attempt was measured on the first two conversions (the convert deck
+up to 2.34 µs, hand copies of the sign-off deck under ``build/runs/``) with ``rusage all``, and
+compared with the unchanged window at the 20 decision instants. These runs shared the machine
+with six to nine other simulations, so their times compare only with each other.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - CPU time
+     - accepted points
+     - rejected points
+     - Newton iterations
+     - largest top-plate change
+     - run
+   * - none
+     - 161 s
+     - 4650
+     - 1282
+     - 21244
+     - 
+     - ``ts_win_base``
+   * - logic output delay of d_cosim 200 ps instead of 50 ps
+     - 160 s
+     - 4582
+     - 1154
+     - 20874
+     - 0.004 LSB
+     - ``ts_win_delay``
+   * - bridge edges into the buffers 200 ps instead of 50 ps
+     - 163 s
+     - 4640
+     - 1258
+     - 21671
+     - 0.004 LSB
+     - ``ts_win_edges``
+   * - ``maxord=3``
+     - 168 s
+     - 4650
+     - 1282
+     - 21244
+     - 0
+     - ``ts_win_maxord``
+   * - one kit inverter a logic output (``sg13g2_inv_1``, bridge driven by an inverted copy)
+     - 146 s
+     - 4535
+     - 1170
+     - 20430
+     - 0.002 LSB
+     - ``ts_win_inv``
+   * - ``xtrtol`` 14 instead of 7
+     - 126 s
+     - 3835
+     - 897
+     - 17408
+     - 0.007 LSB
+     - ``ts_win_trtol``
+   * - ``reltol`` 1e-3 instead of 1e-4
+     - 89 s
+     - 2610
+     - 348
+     - 11717
+     - 1.87 LSB
+     - ``ts_win_reltol``
+
+The logic's delay and the bridges' edges move the rejected points little, because the steps at
+the clock edges are set by the clock's own 1 ns edge and by the drivers, not by the bridges.
+``maxord=3`` leaves every point where it was. The relative tolerance is far the largest lever but
+changes the answer: two decisions flip and the first code moves from 26 to 25, so it is not used.
+The truncation tolerance alone leaves the top plates within 0.01 LSB and cuts a fifth of the
+time, so the convert deck sets ``xtrtol`` to 14 in its own control block (the variable is read
+when the run starts, and a ``.option trtol`` in the deck is overridden by it). The kit inverter
+saves 9 % more but replaces the buffer cell that the harness stands for, and was left out.
+A driver3 with fewer devices was not attempted here: its three rows would have to be rerun at
+their corners.
+
+With the setting in the convert deck, the whole nine-conversion transient was rerun at the
+three corners that matter here:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, range
+     - CPU time, xtrtol 7
+     - CPU time, xtrtol 14
+     - codes
+     - largest top-plate change
+     - runs under ``build/runs/``
+   * - tt, fast
+     - 720 s
+     - 565 s
+     - the same, error 0.846 LSB
+     - 0.008 LSB
+     - ``ts_mend_tt_f1``, ``ts_x14_tt_f1``
+   * - ff_cold, low-power
+     - 774 s
+     - 627 s
+     - the same, error 1.015 LSB
+     - 0.006 LSB
+     - ``ts_mend_ffc0``, ``ts_x14_ff_cold_f0``
+   * - ff_hot, fast
+     - 705 s
+     - 575 s
+     - the same, error 0.405 LSB
+     - 0.007 LSB
+     - ``../timestep/bounds_ff_hot_f1_s16``, ``ts_x14_ff_hot_f1``
+
+The runs at the two corners that stopped also show that the looser truncation did not bring the
+stop back. The mean VREF energy at tt moves from 102.43 to 101.82 C·VREF² (0.6 %). At tt the
+transient now takes 9.4 minutes of CPU with six to nine simulations on the machine, inside 10
+minutes and still above the plan's 5. With the final deck the low-power range at tt converts in
+615 s (error 0.705 LSB, run ``build/runs/ts_x14_tt_f0``) and ss_cold in the fast range in 627 s
+(0.631 LSB, as in the sign-off run S1, ``build/runs/ts_x14_ss_cold_f1``), with DOUT matching the
+decisions. ss_hot in both ranges, ss_cold in the low-power range, ff_hot in the low-power range
+and ff_cold in the fast range were not rerun with the final deck.

@@ -22,7 +22,7 @@ The analog core is hand-written SPICE on sg13_lv transistors and cap_cmim capaci
 
 | row | limit | figure | source | run |
 |---|---|---|---|---|
-| dc_error: eight DC inputs after gain and offset removal, both ranges, five corners | at most 2 LSB | 0.405 to 1.039 LSB at every corner that converted; one corner stops on a time step, so the row is pending (see the datasheet) | extracted array | S2 |
+| dc_error: eight DC inputs after gain and offset removal, both ranges, five corners | at most 2 LSB | 0.405 to 1.039 LSB at every corner that converted; the two corners that stopped on a time step now convert, but the whole run is not repeated yet, so the row is pending (see the datasheet) | extracted array | S2 |
 | convert_mismatch: the same with the kit's mismatch, two fixed seeds | at most 2 LSB | 0.725 and 0.846 LSB | extracted array | S2 |
 | sndr: -1 dBFS, fast range, ss_hot | at least 55 dB (58 stretch) | 59.6 dB | model | S2 |
 | dnl_rms, inl_rms: 1% unit sigma | at most 0.3 LSB | 0.39 to 0.58 and 0.33 to 0.40 LSB, not met | model | S2 |
@@ -88,4 +88,6 @@ On a fresh machine two commands do all the set-up:
 | `make rules` | the own measure of LU.b and the wide-metal spacing on the drawn array and the routed logic |
 | `make equiv` | the clock-gated sar_ctrl against its ungated form |
 | `make plots CONVERT_RUN=...` | the datasheet's curves from one convert bench run |
+| `make timestep-case` | the two convert windows that once stopped on a time step (ff_cold low-power, ff_hot fast), every node saved |
+| `make timestep-bounds` | the same two corners, all nine conversions at a step bound of an 8th, a 16th and a 40th of the period |
 | `make crossings` | each block's shortest bench at ff with 1.08 V and 85 C and at ss with 1.32 V and -40 C, passives opposite, and the comparator at 45% and 55% clock duty |
