@@ -292,3 +292,107 @@ asynchronous reset, the tail cut across the half cycle and at a change of FAST (
 only while RST_N is low), the differential part of the kickback through the unequal side
 capacitances (a fixed offset that the fit removes), and the kickback's ripple on VREF behind
 50 Ω (about 0.6 mV, gone within 50 ps).
+
+Fourth round, on the first integrated runs
+------------------------------------------
+
+The plan was changed after the first whole sign-off runs on the drawn array: its Model, Run
+budget and Layout sections now carry two mirrored halves with no balance capacitor, a
+comparator threshold held small in the circuit, and each transient run once for each corner and
+range. One fresh reviewer read only the specification and the changed plan. It confirmed R26 in
+the stopped run's log, found the mirrored floorplan sound and a 0.5% gradient between the halves
+harmless (0.023 LSB at the seam codes). R26 to R28 and R32 were found in the records of the
+integrated runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R26
+     - ff_cold, low-power range: the nine-conversion transient stops at 19.3876 µs, 12.6 ns
+       after a falling clock edge, with "Timestep too small, timestep 4.9e-20 s, cause
+       unrecorded" (clean-clone CI of 2026-12-25). A bound on the maximum step moved the stop
+       between ff_hot (fast) and ff_cold (low-power), and the four convert rows had to be
+       listed. Once the convert bench also carries the model's agreement, one stop voids three
+       rows at that corner.
+     - high
+     - Not a breakpoint. The step in the message is one eighth of ngspice's smallest step, so
+       the last attempt was a failed Newton iteration, and with ngdebug the solution reads NaN.
+       Both stops fall where the comparator's output latch (DECP, DECN) flips. The harness gave
+       those nets no wiring, so the latch flipped inside one long step and the iteration across
+       it ran off. DECP and DECN now carry 10 fF of wiring each, which spreads the flip over
+       steps of 7 to 76 ps. Both stopped cases convert at an 8th, a 16th and a 40th of the
+       period with the same codes (design notes).
+     - convert at every corner and range in CI; ``make timestep-case`` reruns the two stopped
+       cases with the nodes saved, ``make timestep-bounds`` converts them at three step bounds
+   * - R27
+     - Any conversion on the first drawn array. P units fill the outer columns and N units the
+       centre ones, and every row's bottom-plate tracks cross the whole width: 549 fF between
+       bottom nets (188 fF between the sides), 1.85 fF from N bottom nets to TOPP against 0.2 fF
+       the other way, and a 10.6 fF balance capacitor on TOPN. The model gives -0.46 LSB at code
+       511, dnl_rms 0.39 to 0.58 and inl_rms 0.33 to 0.40, and 35.4 of 89.5 C·VREF² in the
+       wiring at tt.
+     - high
+     - The array is drawn as two mirrored halves, each its own common centroid inside its own
+       dummy ring, each side's tracks under its own units and leaving toward its drivers, with
+       no balance capacitor. 160 fF between bottom nets and none between the sides; no bottom
+       net reaches the other top plate above 0.0001 fF (run ``build/runs/arr_final2``).
+     - dnl_rms 0.176 to 0.178 and inl_rms 0.196 to 0.201 at tt and ff_hot, wiring share 13.3
+       C·VREF² at tt (model, run ``build/runs/model_step3``); group_ratio, half_ratio and
+       top_plate_coupling of signoff/cdac_array.toml
+   * - R28
+     - Two sides whose top-plate parasitics differ by the old row's 1.7 fF: α differs by 0.20%,
+       the seam codes 256, 511, 512 and 767 move by 0.26 LSB, and at 1% unit sigma the largest
+       rms DNL rises from 0.166 to 0.305.
+     - high
+     - top_plate_balance holds the sides within 0.5 fF (0.08 LSB), and the model takes each
+       side's own Cp. The mirrored array gives -0.168 to -0.004 fF (run ``build/runs/cp_final2``).
+     - top_plate_balance row at ±0.5 fF; dnl_rms
+   * - R29
+     - The comparator's threshold shifts 0.22 to 0.52 LSB for each 32-unit group held off VREF
+       on one side. Carried through the switching table it gives 0.23 to 0.54 LSB of systematic
+       DNL at codes 128, 383, 384, 640, 895 and 896, so a model that carries it fails dnl_rms
+       and one that leaves it out disagrees with the transistors (2 LSB). Measuring it by a core
+       bisection in every model run would add 95 to 158 CPU minutes.
+     - high
+     - R29_FIX
+     - R29_COVER
+   * - R30
+     - A series pair whose middle plate has four neighbouring Metal5 plates 0.24 µm away carries
+       2.7 fF on its middle node, so the pair is 0.41 C: 0.18 LSB of DNL and 0.57 LSB of INL on
+       ideal units.
+     - high
+     - Each middle plate stands at least 2.18 µm from any other Metal5 plate, over a Metal2
+       plate of its own pair's bottom net. The pairs come out at 0.489 and 0.503 units, and the
+       model gives 0.051 LSB of DNL and 0.135 LSB of INL on the drawn array without mismatch at
+       tt (0.055 and 0.142 at ff_hot).
+     - group_ratio and half_ratio rows; the model's dnl_systematic_lsb and inl_systematic_lsb
+       and its energy_bottom_parasitic_cvref2 (run ``build/runs/model_step3``)
+   * - R31
+     - energy_agreement at tt: signoff puts the configured netlist in place of every cell that a
+       deck names, so a deck that includes the schematic cdac_array still runs the extracted
+       one, and the specification's row on schematic transistors would never be simulated.
+     - medium
+     - The agreement bench is a command bench that composes its own decks with the schematic
+       array ahead of the configured netlist, and prints the Cp of its own cdac_cp run and the
+       Cp that its transient's first DAC step implies.
+     - agreement bench's cp_p_ff, cp_n_ff and transient_cp_ff (24.6 fF from the transient
+       with the schematic array and the old balance capacitor against 37 fF extracted, run
+       ``build/runs/agree_tt``)
+   * - R32
+     - Clean-clone CI of 2026-12-25: 149.7 minutes and 822 CPU minutes against CI's 120-minute
+       stop. Each nine-conversion transient took 1342 to 1512 s of CPU with eight at once, and
+       the model bench ran two more at every corner, again at ss_hot for the sndr row and again
+       for the planted fault.
+     - high
+     - Each transient runs once for each corner and range. convert carries the model's
+       agreement, agreement runs the schematic array, and the model bench runs block benches
+       and the model alone (3.7 CPU minutes at tt, run ``build/runs/model_step3``), so the sndr
+       row and the planted fault that moves a model figure cost minutes. R32_FIX
+     - CPU minutes printed by .ci/run for each phase and the whole run; each transient's
+       cpu_s; convert_run_time *pending*
