@@ -19,7 +19,7 @@ VFAST fast_src 0 {fast * vdd}
 RFAST fast_src fast 1k
 
 * top plates behind 500 ohm
-* comparison 0 is a warm-up that decides low, then +0.05, -0.05, +0.000 53 and -0.000 53 LSB,
+* comparison 0 is a warm-up that decides low, then +0.05, -0.05, +0.0005 and -0.0005 LSB,
 * so a comparison that keeps the previous decision is told from a wrong one
 VINP inp_src 0 PWL(0 {cmode - 20m}
 + {period/4 + 1*period} {cmode - 20m} {period/4 + 1*period + 1n} {cmode + small}
@@ -72,11 +72,14 @@ let later = time[1,$last]
 let decision = v(outp) - v(outn)
 let pulses_most = 0
 let wrong = 0
-let held = 0
 let value = $period
 set instant = $&value
 meas tran warmup find decision at=$instant
 let previous = 2 * (warmup gt 0) - 1
+
+* outcome 1 is the right decision, 0 the previous one held, -1 a wrong one. at 1 uV
+* either of the last two is within the comparator's own offset, so only the 0.05 LSB
+* comparisons count as wrong
 foreach comparison 1 2 3 4
   let from = $period / 2 + $comparison * $period
   let finish = from + $period / 2
@@ -89,20 +92,22 @@ foreach comparison 1 2 3 4
   meas tran decided find decision at=$instant
   let right = 1 - 2 * (floor($comparison / 2) eq $comparison / 2)
   let sign = 2 * (decided gt 0) - 1
+  let outcome = 1
   if sign ne right
+    let outcome = -1
     if sign eq previous
-      let held = held + 1
-    else
-      let wrong = wrong + 1
+      let outcome = 0
     end
+  end
+  if $comparison lt 3
+    let wrong = wrong + (outcome ne 1)
   end
   let previous = sign
   echo "done_pulses_$comparison = $&pulses"
-  echo "decision_$comparison = $&sign"
+  echo "outcome_$comparison = $&outcome"
 end
 
 echo "done_pulses = $&pulses_most"
-echo "decisions_held = $&held"
 echo "decisions_wrong = $&wrong"
 .endc
 
