@@ -60,6 +60,31 @@ XCORE inp inn sample clkc fast
 XLOADP decp_buf decp vddl 0 sg13g2_buf_1
 XLOADN decn_buf decn vddl 0 sg13g2_buf_1
 
+* breakpoints every 0.25 ns from 3 ns to 40 ns. under its longer step bound alone the low-power
+* range stopped with "timestep too small" at VREF, at ss_cold on the clock edge and at ff_cold
+* near the decision
+VPACE pace 0 PWL(0 0
++ 3n 0 3.25n 0 3.5n 0 3.75n 0 4n 0 4.25n 0 4.5n 0 4.75n 0
++ 5n 0 5.25n 0 5.5n 0 5.75n 0 6n 0 6.25n 0 6.5n 0 6.75n 0
++ 7n 0 7.25n 0 7.5n 0 7.75n 0 8n 0 8.25n 0 8.5n 0 8.75n 0
++ 9n 0 9.25n 0 9.5n 0 9.75n 0 10n 0 10.25n 0 10.5n 0 10.75n 0
++ 11n 0 11.25n 0 11.5n 0 11.75n 0 12n 0 12.25n 0 12.5n 0 12.75n 0
++ 13n 0 13.25n 0 13.5n 0 13.75n 0 14n 0 14.25n 0 14.5n 0 14.75n 0
++ 15n 0 15.25n 0 15.5n 0 15.75n 0 16n 0 16.25n 0 16.5n 0 16.75n 0
++ 17n 0 17.25n 0 17.5n 0 17.75n 0 18n 0 18.25n 0 18.5n 0 18.75n 0
++ 19n 0 19.25n 0 19.5n 0 19.75n 0 20n 0 20.25n 0 20.5n 0 20.75n 0
++ 21n 0 21.25n 0 21.5n 0 21.75n 0 22n 0 22.25n 0 22.5n 0 22.75n 0
++ 23n 0 23.25n 0 23.5n 0 23.75n 0 24n 0 24.25n 0 24.5n 0 24.75n 0
++ 25n 0 25.25n 0 25.5n 0 25.75n 0 26n 0 26.25n 0 26.5n 0 26.75n 0
++ 27n 0 27.25n 0 27.5n 0 27.75n 0 28n 0 28.25n 0 28.5n 0 28.75n 0
++ 29n 0 29.25n 0 29.5n 0 29.75n 0 30n 0 30.25n 0 30.5n 0 30.75n 0
++ 31n 0 31.25n 0 31.5n 0 31.75n 0 32n 0 32.25n 0 32.5n 0 32.75n 0
++ 33n 0 33.25n 0 33.5n 0 33.75n 0 34n 0 34.25n 0 34.5n 0 34.75n 0
++ 35n 0 35.25n 0 35.5n 0 35.75n 0 36n 0 36.25n 0 36.5n 0 36.75n 0
++ 37n 0 37.25n 0 37.5n 0 37.75n 0 38n 0 38.25n 0 38.5n 0 38.75n 0
++ 39n 0 39.25n 0 39.5n 0 39.75n 0 40n 0)
+RPACE pace 0 1meg
+
 * period for the control block
 VPROBEPERIOD probe_period 0 {period * 1e6}
 RPROBEPERIOD probe_period 0 1meg

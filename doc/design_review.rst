@@ -235,11 +235,13 @@ figures with equal α on both sides (0.167 LSB rms DNL and 0.200 LSB rms INL ove
        outputs rise past the inverters' threshold before the latch resolves a 0.5 LSB input,
        the tail opens early and the decision can come late or not at all.
      - medium
-     - No change yet. A scratch copy of comparator_speed at 0.05 LSB decided every comparison
-       the right way within 9.95 ns at ss_cold and 2.73 ns at ff_hot. At 1 µV some comparisons
-       kept the previous decision, which costs at most 0.0005 LSB. A bench that counts DONE
-       pulses an evaluation is not built.
-     - run ``build/runs/f3_small``; comparator_delay_fast row with the cut in place (9.48 ns)
+     - No change to the circuit. ``comparator_done`` counts DONE's rising edges in each
+       evaluation at ±0.05 LSB and ±0.0005 LSB (0.26 V common mode) and reads the latched
+       decision. DONE rose exactly once in every evaluation at all five corners in both ranges,
+       and every 0.05 LSB comparison decided the right way. At 0.0005 LSB the comparator's own
+       offset decides in the low-power range at ss_cold and ff_cold.
+     - comparator_done_pulses and comparator_done_decisions rows (runs ``build/runs/done_*``);
+       comparator_delay_fast row with the cut in place (9.48 ns)
    * - R21
      - Two passing seeds bound the yield only at 22% with 95% confidence, and cover tt in the
        fast range alone.
