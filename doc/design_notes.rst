@@ -1239,3 +1239,182 @@ the second conversion, while ff_hot in the fast range and the other corners conv
 failure falls on a comparator clock edge, and no step bound found so far passes every corner.
 dc_error, convert_gain, convert_offset and convert_dout stand in ``signoff/pending`` with their
 figures from the corners that converted.
+
+Kickback threshold in the core
+------------------------------
+
+``comparator_threshold`` measures the comparator's decision threshold in falsar_core with all
+32 drivers held static at the levels of one state of the switching table. Each half's UP and DN
+come from static sources through kit buffers, the input is sampled through the tgates behind
+500 Ω with the drivers already at their levels, and the comparator evaluates once, 2 ns after
+SAMPLE falls. The top plates therefore hold the sampled input in every state, and the threshold
+is read in input volts. Each threshold is bisected eight times inside ±2 LSB (0.016 LSB), with
+an LSB of 1.883 mV at the top plates. The states are the track state and the three most
+unbalanced ones, for either MSB:
+
+.. list-table::
+   :header-rows: 1
+
+   * - state (MSB = 1)
+     - P side
+     - N side
+     - common mode
+   * - track
+     - M half VSS, L half VREF
+     - M half VSS, L half VREF
+     - 0.26 V and 0.38 V
+   * - after cycle 2
+     - both halves VSS
+     - M half VSS, L half VREF
+     - 0.26 V
+   * - after cycle 3, bits differ
+     - M half VSS, L half VCM
+     - M half VSS, L half VREF
+     - 0.38 V
+   * - after cycle 3, bits equal
+     - both halves VSS
+     - M half VCM, L half VREF
+     - 0.38 V
+
+The common modes are those at the comparator near each state's own threshold. Each shift is
+taken against the track state at the same common mode, so the change of offset with common mode
+is not counted in it. The bench runs 64 transients of one comparison.
+
+The shift is the top plates' common-mode kick turned differential by the drivers' output
+resistance. A scratch deck that loads one driver3 output at each static level with 10 µA gives
+(runs ``build/runs/rdrv_*``, deck not kept):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VREF
+     - VCM
+     - VSS
+   * - tt
+     - 4.88 kΩ
+     - 1.47 kΩ
+     - 1.50 kΩ
+   * - ss_hot
+     - 5.83 kΩ
+     - 5.12 kΩ
+     - 2.20 kΩ
+   * - ss_cold
+     - 5.28 kΩ
+     - 16.49 kΩ
+     - 1.91 kΩ
+   * - ff_cold
+     - 3.84 kΩ
+     - 0.71 kΩ
+     - 1.14 kΩ
+   * - ff_hot
+     - 4.17 kΩ
+     - 0.88 kΩ
+     - 1.45 kΩ
+
+The VCM transmission gate at mid-rail is the weakest path at ss_cold, where its NMOS has 0.58 V
+of gate drive. In the fast range the kick forms within a few nanoseconds of the clock edge,
+mostly as the input pair's channel charge when TAIL steps from about 0.40 V to 0.90 V (tt), and
+the bottom plates have not recovered from it when the latch decides. With both sides at the same
+levels the top plates differ by 0.04 to 0.05 mV during the evaluation. After cycle 3 with equal
+bits they differ by 0.5 to 1.1 mV (run ``build/runs/kick_probe_a1``, tt, with attempt 1 in place).
+In the low-power range the narrow tail integrates for tens of nanoseconds, the bounce has decayed
+by then, and the shift stays within 0.1 LSB at tt.
+
+The comparator as kept (the first cut) gives these worst shifts (runs ``build/runs/thr_CORNER_fF``,
+with F the FAST level):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - fast range
+     - low-power range
+   * - tt
+     - 0.641 LSB (``thr_base_tt_f1``)
+     - -0.094 LSB
+   * - ss_hot
+     - 0.578 LSB
+     - 0.078 LSB
+   * - ss_cold
+     - -1.047 LSB
+     - -0.141 LSB
+   * - ff_cold
+     - 0.891 LSB
+     - -0.109 LSB
+   * - ff_hot
+     - 0.750 LSB
+     - 0.078 LSB
+
+The states of either MSB give shifts of opposite sign and about the same size. The largest
+state in the fast range is the one after cycle 2 at tt (0.64 LSB, VSS against VREF), after
+cycle 3 with differing bits at ff_cold and ff_hot (0.89 and 0.75 LSB, VCM against VREF) and
+after cycle 3 with equal bits at ss_cold and ss_hot (1.05 and 0.58 LSB). The deck gained its
+0.25 ns breakpoints while the sweep ran. The runs at ff_hot in both ranges and at ff_cold in
+the low-power range have them up to 40 ns, as committed, the low-power runs at ss_cold and
+ss_hot up to 15 ns, and the rest none (in the fast range its own 0.25 ns step bound sets about
+the same points). ``thr_base_tt_f1`` is
+an earlier form that bisected nine times inside ±4 LSB. The runs without breakpoints took 494
+to 687 s of CPU, those with them up to 40 ns 821 to 1021 s (ff_hot and ff_cold, with the
+machine shared), over the ten-minute aim of a block bench.
+
+Attempts on the 0.1 LSB budget, fast range, shift after cycle 3 with equal bits and MSB 1 (the
+largest state at tt and ss_cold):
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - tt
+     - ss_cold
+     - ff_cold
+     - top-plate Cp, tt
+   * - first cut, no change
+     - 0.578 LSB
+     - 1.031 LSB
+     - not run
+     - 37.1 fF (``cp_base_tt``)
+   * - 1, cap_cmim 1.6 µm by 1.6 µm from each input to CLKB, whose fall cancels part of the kick
+     - 0.344 LSB
+     - not run
+     - not run
+     - not run
+   * - 2, the same at 2.4 µm by 2.4 µm (about 9 fF)
+     - 0.063 LSB
+     - 0.469 LSB
+     - 0.000 LSB
+     - 46.2 fF
+   * - 3, no capacitor, driver3's VREF PMOS at 1.5 µm instead of 0.5 µm
+     - 0.125 LSB
+     - not run
+     - not run
+     - not run
+
+Runs ``build/runs/thr_base_tt_f1`` and ``thr_base_ss_cold_f1`` (first cut), ``thr_a1_tt_f1``
+(in the low-power range ``thr_a1_tt_f0`` gives 0.047 LSB), ``thr_a2_tt_f1``,
+``thr_a2_ss_cold_f1``, ``thr_a2_ff_cold_f1`` and ``cp_a2_tt``, and ``thr_a3_tt_f1``. The Cp
+figures are cdac_cp on the extracted array. The tuning runs bisect the track state and the
+equal-bits state only. Attempt 2 takes the shift inside
+0.1 LSB at tt and ff_cold, but the capacitor's charge follows VDD while the kick follows the
+pair's gate drive, and at ss_cold, where the VCM path is 16.5 kΩ, half the shift is left. It also
+adds 9 fF to each top plate, against the 30 fF budget. Attempt 3 brings the VREF path near the VSS
+path but leaves the VCM path, which sets the worst corner, and it changes another block. None is
+kept, so the comparator is the first cut's. Within the comparator's own cell and the top-plate budget the 0.1 LSB budget is out
+of reach in the fast range. Its cause is the spread of driver3's output resistance between the
+levels (the VREF path three to four times the VSS path at every corner, the VCM path up to
+16.5 kΩ at ss_cold), which sits in the driver.
+
+DONE pulses near zero input
+---------------------------
+
+DONE is the OR of the latch nodes, so a small input that lifts both past the inverters'
+threshold before the latch resolves could pulse it twice and cut the tail early.
+``comparator_done`` runs the comparator alone on the top-plate load of comparator_speed, at
+0.26 V common mode, with a warm-up that decides low and then +0.05, -0.05, +0.0005 and -0.0005
+LSB. It counts DONE's rising edges in each evaluation and reads the latched decision at its end
+as right, held (the previous one) or wrong. Each run takes a few seconds of CPU.
+
+DONE rose exactly once in every evaluation at all five corners in both ranges, and every
+0.05 LSB comparison decided the right way. At 0.0005 LSB (about 1 µV) the low-power range at
+ss_cold and ff_cold held the previous decision once and decided the wrong way once, which is the
+comparator's own offset at that level and costs at most 0.0005 LSB. Runs ``build/runs/done_*``.

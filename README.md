@@ -31,6 +31,8 @@ The analog core is hand-written SPICE on sg13_lv transistors and cap_cmim capaci
 | model_agreement: codes of the eight inputs | within 1 LSB | 2 LSB, not met (0 to 1 on the schematic array) | model and transistors | S2 |
 | comparator_noise, an estimate from .noise | at most 0.3 LSB rms | 0.129 LSB rms | schematic | S2 |
 | comparator_offset, 30 samples, mean ± 3σ | within 12 LSB | -6.27 to 7.20 LSB | schematic | S2 |
+| comparator_kick_threshold: threshold shift in the core, drivers held at the three most unbalanced states, both ranges | within ±0.1 LSB | 0.58 to 1.05 LSB in the fast range, -0.14 to 0.08 LSB in the low-power range, not met | extracted array | T |
+| comparator_done_pulses: DONE pulses an evaluation at ±0.05 and ±0.0005 LSB, both ranges | at most 1 | 1 at every corner, every 0.05 LSB decision right | schematic | T |
 | power_fast, power_low: transistors and routed logic | 100 µW, 20 µW | 62.8 µW at 1 MS/s (58.2 µW logic), 6.46 µW at 100 kS/s (5.95 µW logic) | extracted array and routed logic | P |
 | flow: setup and hold slack, slow and fast, 5% derate; violations | at least 0 ns; 0 | setup 3.633 ns (slow), 4.579 ns (fast); hold 0.315 ns (slow), 0.127 ns (fast); 0 violations | routed logic | F |
 | logic bench and reset test | 0 failures, 0 unknown outputs | 0 and 0 | RTL in Icarus | S2 |
@@ -39,7 +41,7 @@ The analog core is hand-written SPICE on sg13_lv transistors and cap_cmim capaci
 | DRC, LVS, group_ratio, half_ratio of the drawn array | 0 errors, match, 0.1 and 0.06 units | 0 errors, match, 0.054 to 0.065 and 0.037 to 0.044 units | layout | A |
 | LU.b and wide-metal spacing, own script | 0 violations | 0 on the array and on the routed logic | layout | CI |
 
-Runs: S2 is `signoff run signoff/falsar.toml -j 6 --out build/signoff_s2` of 2026-12-25 on the tree before sar_ctrl's clock gates (the gated sequencer is proven equal on every output, and its convert run at tt gives the same codes). A is `signoff run signoff/cdac_array.toml --out build/runs/arr_pitch`. F is `signoff sim signoff/falsar.toml flow --out build/runs/flow_final` and P `signoff sim signoff/falsar.toml power --at fast=1,0 --out build/runs/power_final`, both on the gated sequencer. CI repeats every row in `build/signoff/falsar` and `build/signoff/cdac_array`, and prints the own rule script's counts.
+Runs: S2 is `signoff run signoff/falsar.toml -j 6 --out build/signoff_s2` of 2026-12-25 on the tree before sar_ctrl's clock gates (the gated sequencer is proven equal on every output, and its convert run at tt gives the same codes). A is `signoff run signoff/cdac_array.toml --out build/runs/arr_pitch`. F is `signoff sim signoff/falsar.toml flow --out build/runs/flow_final` and P `signoff sim signoff/falsar.toml power --at fast=1,0 --out build/runs/power_final`, both on the gated sequencer. T is `signoff sim signoff/falsar.toml comparator_threshold` (and `comparator_done`) at each corner and range, `--out build/runs/thr_CORNER_fF` (`done_CORNER_fF`). CI repeats every row in `build/signoff/falsar` and `build/signoff/cdac_array`, and prints the own rule script's counts.
 
 Rows that are not met, and parts that are not built, are listed with their reasons in `signoff/pending`. The reference energy is far above the 16 C·VREF² limit: the scheme itself needs 39.5 on ideal capacitors once the return to track is counted, and the drawn array's bottom-plate wiring, the drivers and the comparator's kickback add the rest (`doc/design_notes.rst`).
 
