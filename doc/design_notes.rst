@@ -1331,7 +1331,7 @@ with F the FAST level):
      - fast range
      - low-power range
    * - tt
-     - 0.641 LSB (``thr_base_tt_f1``)
+     - 0.625 LSB
      - -0.094 LSB
    * - ss_hot
      - 0.578 LSB
@@ -1347,15 +1347,15 @@ with F the FAST level):
      - 0.078 LSB
 
 The states of either MSB give shifts of opposite sign and about the same size. The largest
-state in the fast range is the one after cycle 2 at tt (0.64 LSB, VSS against VREF), after
+state in the fast range is the one after cycle 2 at tt (0.63 LSB, VSS against VREF), after
 cycle 3 with differing bits at ff_cold and ff_hot (0.89 and 0.75 LSB, VCM against VREF) and
 after cycle 3 with equal bits at ss_cold and ss_hot (1.05 and 0.58 LSB). The deck gained its
-0.25 ns breakpoints while the sweep ran. The runs at ff_hot in both ranges and at ff_cold in
-the low-power range have them up to 40 ns, as committed, the low-power runs at ss_cold and
+0.25 ns breakpoints while the sweep ran. The runs at tt and ff_hot in the fast range and at ff_hot and ff_cold
+in the low-power range have them up to 40 ns, as committed, the low-power runs at ss_cold and
 ss_hot up to 15 ns, and the rest none (in the fast range its own 0.25 ns step bound sets about
-the same points). ``thr_base_tt_f1`` is
-an earlier form that bisected nine times inside ±4 LSB. The runs without breakpoints took 494
-to 687 s of CPU, those with them up to 40 ns 821 to 1021 s (ff_hot and ff_cold, with the
+the same points). An earlier form that bisected
+nine times inside ±4 LSB gave 0.641 LSB at tt in the fast range (``thr_base_tt_f1``). The runs
+without breakpoints took 494 to 687 s of CPU, those with them up to 40 ns 771 to 1021 s (ff_hot and ff_cold, with the
 machine shared), over the ten-minute aim of a block bench.
 
 Attempts on the 0.1 LSB budget, fast range, shift after cycle 3 with equal bits and MSB 1 (the
