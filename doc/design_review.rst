@@ -362,8 +362,16 @@ integrated runs.
        and one that leaves it out disagrees with the transistors (2 LSB). Measuring it by a core
        bisection in every model run would add 95 to 158 CPU minutes.
      - high
-     - R29_FIX
-     - R29_COVER
+     - A bench of its own (comparator_threshold) bisects the threshold in the core with all 32
+       drivers held at each state, to 0.016 LSB. The shift is 0.58 to 1.05 LSB in the fast range
+       and -0.14 to 0.08 LSB in the low-power range. It comes from the spread of driver3's output
+       resistance between the levels (VREF 3.8 to 5.8 kΩ, VSS 1.1 to 2.2 kΩ, VCM up to 16.5 kΩ
+       at ss_cold). Three attempts did not reach 0.1 LSB at every corner: a cancelling
+       capacitor from each input to the comparator's clock (0.063 LSB at tt, 0.469 at ss_cold,
+       9 fF more on each top plate), a smaller one, and a wider VREF switch in driver3 (0.125 at
+       tt). None is kept, and the row stays unmet. The model leaves the shift out and says so.
+     - core_kick_threshold *pending* (runs ``build/runs/thr_*``); model_agreement *pending*;
+       dnl_rms
    * - R30
      - A series pair whose middle plate has four neighbouring Metal5 plates 0.24 µm away carries
        2.7 fF on its middle node, so the pair is 0.41 C: 0.18 LSB of DNL and 0.57 LSB of INL on
@@ -395,6 +403,7 @@ integrated runs.
      - Each transient runs once for each corner and range. convert carries the model's
        agreement, agreement runs the schematic array, and the model bench runs block benches
        and the model alone (3.7 CPU minutes at tt, run ``build/runs/model_step3``), so the sndr
-       row and the planted fault that moves a model figure cost minutes. R32_FIX
+       row and the planted fault that moves a model figure cost minutes. The convert deck runs
+       with xtrtol 14 (565 s of CPU at tt against 720 s, codes unchanged).
      - CPU minutes printed by .ci/run for each phase and the whole run; each transient's
        cpu_s; convert_run_time *pending*
