@@ -215,14 +215,17 @@ class Corner:
             self.vref, self.vcm = float(env["SIGNOFF_VREF"]), float(env["SIGNOFF_VCM"])
         except (KeyError, ValueError) as error:
             raise BenchError(f"the corner's environment is incomplete ({error})") from error
+        # rows that name no range (dnl_rms, inl_rms, reference_energy) are fast-range figures
+        self.notes = []
         if "SIGNOFF_FAST" not in env:
-            raise BenchError("SIGNOFF_FAST is not set, so the range is unknown")
+            self.notes.append("no range given, so the fast range is modelled")
+        given = env.get("SIGNOFF_FAST", "1")
         try:
-            fast = float(env["SIGNOFF_FAST"])
+            fast = float(given)
         except ValueError:
             fast = None
         if fast not in (0.0, 1.0):
-            raise BenchError(f"SIGNOFF_FAST is {env['SIGNOFF_FAST']!r}, not 0 or 1")
+            raise BenchError(f"SIGNOFF_FAST is {given!r}, not 0 or 1")
         self.fast = int(fast)
         # signoff sets a seed only for a mismatch sample
         self.sample = bool(env.get("SIGNOFF_SEED", "").strip())
@@ -263,7 +266,7 @@ def model_lines(params):
 
 def run_model(corner):
     params, _ = corner.params()
-    return NOTES + model_lines(params)
+    return corner.notes + NOTES + model_lines(params)
 
 
 def run_convert(corner):

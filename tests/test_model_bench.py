@@ -165,8 +165,14 @@ class CornerReading(unittest.TestCase):
         self.assertEqual(bench.Corner(environment("x", SIGNOFF_FAST="0")).fast, 0)
         self.assertEqual(bench.Corner(environment("x", SIGNOFF_FAST="0.0")).fast, 0)
 
-    def test_missing_or_garbled_range_fails(self):
-        for value in (None, "fast", "0.5", ""):
+    def test_missing_range_is_the_fast_one_and_says_so(self):
+        corner = bench.Corner(environment("x", SIGNOFF_FAST=None))
+        self.assertEqual(corner.fast, 1)
+        self.assertTrue(corner.notes)
+        self.assertFalse(bench.Corner(environment("x")).notes)
+
+    def test_garbled_range_fails(self):
+        for value in ("fast", "0.5", ""):
             with self.assertRaises(bench.BenchError, msg=value):
                 bench.Corner(environment("x", SIGNOFF_FAST=value))
 
