@@ -1786,3 +1786,26 @@ DONE rose exactly once in every evaluation at all five corners in both ranges, a
 0.05 LSB comparison decided the right way. At 0.0005 LSB (about 1 µV) the low-power range at
 ss_cold and ff_cold held the previous decision once and decided the wrong way once, which is the
 comparator's own offset at that level and costs at most 0.0005 LSB. Runs ``build/runs/done_*``.
+
+One transient for each corner and range
+---------------------------------------
+
+The model bench used to run the nine-conversion transient on both arrays at every corner, and
+again for the sndr row at ss_hot and for the planted fault, so the whole sign-off took 150
+minutes and 822 CPU minutes. ``model/bench.py`` now serves three benches. convert runs the block
+benches at the corner and range, the extracted array's transient and the model on the same
+inputs, and prints the converter's figures with the model's agreement (model_code_error_lsb,
+model_energy_error_pct). agreement does the same on the schematic array in the fast range and
+prints the Cp of its own cdac_cp run and the Cp that its transient's first DAC step implies
+(transient_cp_ff). model runs the block benches and the model alone, 3.7 CPU minutes at tt (run
+``build/runs/model_step3``). A mismatch sample of convert runs the transient alone, since no row
+reads the model's agreement there. The convert bench at tt printed the same codes as the old
+deck (run ``build/runs/conv_cmd_tt``), and agreement at tt printed a transient Cp of 24.6 fF on
+the schematic array with the old balance capacitor (run ``build/runs/agree_tt``).
+
+The first whole CI run of the split (clean clone of 7cf6eec) was stopped once the model bench
+had failed at every corner of the rows that name no range (dnl_rms, inl_rms, reference_energy):
+signoff sets no SIGNOFF_FAST for them, and the bench had been changed to refuse a missing range.
+It now models the fast range there and prints that it did, as it did before the split. Up to
+that point the run had converted the eight inputs at nine of the ten corners and ranges (the
+tenth was still running) and run agreement at all five corners.
