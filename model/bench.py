@@ -250,8 +250,8 @@ class Corner:
 
 NOTES = [
     "the comparator noise in every model figure is an estimate from .noise",
-    "the model leaves out the comparator's threshold shift with the groups' levels, which the circuit holds "
-    "below 0.1 LSB (bench comparator_threshold)",
+    "the model leaves out the comparator's threshold shift with the groups' levels, which bench "
+    "comparator_threshold measures in the core (row core_kick_threshold)",
 ]
 
 
