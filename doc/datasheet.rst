@@ -11,7 +11,8 @@ takes 16 clock cycles, so a 16 MHz clock gives 1 MS/s (fast range) and a 1.6 MHz
 100 kS/s (low-power range).
 
 Every analog block is hand-written SPICE on sg13_lv transistors and the kit's cap_cmim. The DAC
-array is drawn as a common centroid with a ring of dummies, and its extracted netlist
+array is drawn as two mirrored halves, each a common centroid of its own side inside a ring of
+dummies, and its extracted netlist
 (capacitance only) is simulated in every converter figure below. sar_ctrl is routed through the
 kit's stock OpenROAD flow.
 
@@ -124,148 +125,141 @@ over both ranges where the row holds both.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 14 22 14 16
+   :widths: 40 16 28 16
 
    * - parameter
      - limit
      - figure
      - source
-     - run
    * - resolution
      - 10 bits
      - 10 bits, every code reached
      - model
-     - S2
    * - error of eight DC inputs after gain and offset removal
      - ±2 LSB
-     - 0.405 to 1.039 LSB at every corner that converted (one corner stops, see below)
+     - 0.389 to 0.599 LSB
      - extracted array
-     - S2
    * - gain error against 512/α codes per VREF
      - ±2 %
-     - 0.153 to 0.447 %
+     - 0.105 to 0.440 %
      - extracted array
-     - S2
    * - offset
      - ±12 LSB
-     - -0.847 to -0.288 LSB
+     - -0.148 to 0.121 LSB
      - extracted array
-     - S2
+   * - conversions whose DOUT differs from their decisions
+     - 0
+     - 0
+     - extracted array
    * - error of the eight inputs with the kit's mismatch, two fixed seeds, tt, fast range
      - ±2 LSB
-     - 0.725 and 0.846 LSB
+     - 0.645 and 0.492 LSB
      - extracted array
-     - S2
    * - SNDR, -1 dBFS, fast range
      - at least 55 dB (58 dB stretch)
-     - 59.6 dB at ss_hot, 59.6 to 59.7 dB at tt, ss_cold and ff_cold
+     - 60.1 dB at ss_hot
      - model
-     - S2
    * - largest rms DNL, 1% unit sigma, 200 arrays
      - 0.3 LSB
-     - 0.39 to 0.58 LSB, not met (0.166 on ideal capacitors)
+     - 0.175 to 0.178
      - model
-     - S2
    * - largest rms INL against the least-squares line, 1% unit sigma
      - 0.3 LSB
-     - 0.33 to 0.40 LSB, not met (0.189 on ideal capacitors)
+     - 0.192 to 0.201 LSB
      - model
-     - S2
+   * - DNL and INL of the drawn array without mismatch
+     - 0.1 and 0.15 LSB (plan)
+     - 0.045 to 0.054 and 0.113 to 0.142 LSB
+     - model
    * - reference energy a conversion, mean over all codes, all 16 cycles
      - 16 C·VREF²
-     - 83.3 to 96.9 C·VREF², not met
+     - 62.9 to 72.8 C·VREF², not met
      - model
-     - S2
-   * - the same, mean of the eight inputs
-     -
-     - 96.6 to 128.8 C·VREF² (normalised by a plain cap_cmim unit)
-     - extracted array
-     - S2
+   * - the same, bottom-plate wiring's share
+     - 15 C·VREF² (plan)
+     - 13.3 C·VREF²
+     - model
    * - VCM energy a conversion, mean over all codes
      - none
-     - 38.1 C·VREF² at tt
+     - 24.1 C·VREF² at tt
      - model
-     - S2
-   * - reference energy of the eight inputs, model against the transistors
+   * - reference energy of the eight inputs, model against the transistors, fast range
      - 20 %
-     - 3.6 to 9.9 % (schematic array), 7.1 to 12.4 % (extracted array)
+     - 3.8 to 9.9 % (schematic array)
      - model and transistors
-     - S2
-   * - codes of the eight inputs, model against the transistors
+   * - the same on the extracted array, both ranges (stretch)
+     - 20 %
+     - 8.3 to 15.8 %
+     - model and transistors
+   * - codes of the eight inputs, model against the transistors, both ranges
      - 1 LSB
-     - 2 LSB on the extracted array, not met; 0 to 1 LSB on the schematic array
+     - 0 to 2 LSB
      - model and transistors
-     - S2
    * - comparator input-referred noise, fast range, an estimate from .noise
      - 0.3 LSB rms
      - 0.129 LSB rms at ss_hot
      - schematic
-     - S2
    * - comparator offset, 30 fixed-seed samples, mean ± 3σ, worst of 0, 0.25 and 0.5 V common mode
      - ±12 LSB
-     - -6.27 to 7.20 LSB
+     - -6.27 to 7.19 LSB
      - schematic
-     - S2
    * - comparator decision for 0.5 LSB, ss_cold
      - 10 ns fast, 250 ns low-power
      - 9.48 ns and 51.4 ns
      - schematic
-     - S2
+   * - comparator threshold shift in the core, three most unbalanced driver states
+     - ±0.1 LSB
+     - -1.08 to 1.06 LSB, not met
+     - extracted array
    * - sampling switch droop over eleven 1.6 MHz cycles, ff_hot
      - 0.25 LSB
      - 0.657 LSB, not met
      - schematic
-     - S2
    * - top-plate parasitic a side
      - 30 fF
-     - 37.1 to 38.0 fF, not met
+     - 29.17 to 29.70 fF
      - extracted array
-     - S2
+   * - difference of the two sides' top-plate parasitics
+     - ±0.5 fF
+     - -0.168 to -0.004 fF
+     - extracted array
    * - total power at 1 MS/s, tt
      - 100 µW
-     - 62.8 µW (4.6 µW transistors, 58.2 µW logic)
+     - 62.6 µW (4.4 µW transistors, 58.2 µW logic)
      - extracted array and routed logic
-     - P
    * - total power at 100 kS/s, tt
      - 20 µW
-     - 6.46 µW (0.51 µW transistors, 5.95 µW logic)
+     - 6.44 µW (0.50 µW transistors, 5.95 µW logic)
      - extracted array and routed logic
-     - P
    * - logic timing at 16 MHz, slow and fast Liberty, 5 % derate
      - slack at least 0
-     - setup 3.633 ns, hold 0.127 ns, 0 routing and antenna violations
+     - setup 3.633 ns, hold 0.127 ns, 0 violations
      - routed logic
-     - F
 
-Runs: S2 is ``signoff run signoff/falsar.toml -j 6 --out build/signoff_s2`` of 2026-12-25,
-before the clock gates of sar_ctrl and before the convert bench's time-step bound. The gated
-sequencer is proven equal to the ungated one on every output (``make equiv``) and converts the
-eight inputs at tt to the same codes. P is ``signoff sim signoff/falsar.toml power --corner tt
---at fast=1,0 --out build/runs/power_final`` and F is ``signoff sim signoff/falsar.toml flow
---out build/runs/flow_final``, both on the gated sequencer. CI repeats every row.
+Every figure comes from run CI: ``.ci/run`` on a clean clone of f835bb2 with an empty HOME,
+started 2026-12-25 23:42, whose sign-off reports are ``build/signoff/falsar`` and
+``build/signoff/cdac_array`` of that clone. The rows marked (plan) are the plan's budgets and
+are printed, not judged.
 
-At ff_hot in the fast range the converter's transient stopped in run S2 with "timestep too
-small" at the fifth conversion, and at ff_cold in the low-power range in a later CI run. Both
-stops were a Newton iteration running off to NaN across the flip of the comparator's output
-latch. With the decision nets loaded by their wiring to the logic, both corners convert the eight
-inputs at a step bound of an 8th, a 16th and a 40th of the period, with errors of 0.405 LSB
-(ff_hot) and 1.015 LSB (ff_cold) (``doc/design_notes.rst``). The whole sign-off run has not been
-repeated with the change, so dc_error, convert_gain, convert_offset and convert_dout are still
-listed as pending with the figures of S2.
+The converter's transient once stopped at ff_hot in the fast range and at ff_cold in the
+low-power range with "timestep too small". Both stops were a Newton iteration running off to NaN
+across the flip of the comparator's output latch. With the decision nets loaded by their wiring
+to the logic both corners convert at a step bound of an 8th, a 16th and a 40th of the period
+with the same codes (``make timestep-bounds``, ``doc/design_notes.rst``), and run CI converts at
+every corner in both ranges.
 
 Figures of merit
 ----------------
 
-With the model's SNDR of 59.6 dB (9.61 effective bits) and the total power above, the Walden
-figure P/(2^ENOB·fs) is 80 fJ a conversion step at 1 MS/s and 83 fJ at 100 kS/s, and the
-Schreier figure SNDR + 10·log10(fs/2/P) is 158.6 dB and 158.5 dB. The SNDR of the low-power
-range was not modelled apart, so both use the fast range's.
+With the model's SNDR of 60.0 dB at tt (9.68 effective bits) and the total power above,
+the Walden figure P/(2^ENOB·fs) is 76 fJ a conversion step at 1 MS/s and 79 fJ at
+100 kS/s. The SNDR of the low-power range was not modelled apart, so both use the fast range's.
 
 Curves
 ------
 
 The curves are made by ``tools/plot_datasheet.py`` (``make plots``) from the model with the
-parameters of run S2 at tt in the fast range.
+parameters of run CI's convert bench at tt in the fast range.
 
 .. figure:: code_error.png
 
@@ -305,11 +299,12 @@ return, so lifting 64 C from VCM to VREF against the rest of the side costs at l
 C·VREF² by itself. On ideal capacitors with this switching order the whole conversion draws
 39.5 C·VREF² over all codes, 8.6 of it in the bit cycles, and the published order draws 39.1.
 
-The model, with its parameters from the block runs at tt, draws 89.5 C·VREF²: 39.6 in the
-capacitors with the measured Cp, 35.4 in the drawn array's bottom-plate wiring, 6.3 in the
-drivers and 8.1 in the comparator's kickback into the groups held at VREF. The bit cycles draw
-24.5 and the return 65.0. VCM supplies 38.1 C·VREF² (VCM times its charge) on top. The
-schematic and extracted transistors agree with the model within 10% and 12% on the eight inputs.
+The model, with its parameters from the block runs at tt, draws 67.1 C·VREF²:
+39.5 in the capacitors with the measured Cp, 13.3 in the drawn array's bottom-plate
+wiring, 6.2 in the drivers and 8.0 in the comparator's kickback into the groups held at
+VREF. VCM supplies 24.1 C·VREF² (VCM times its charge) on top. The schematic transistors agree
+with the model within 10 % on the eight inputs, and the extracted array within
+16 %.
 
 Limits not met
 --------------
@@ -321,19 +316,15 @@ Limits not met
      - figure
      - reason
    * - reference_energy
-     - 83.3 to 96.9 C·VREF²
+     - 62.9 to 72.8 C·VREF²
      - out of reach by analysis, see above
-   * - dnl_rms, inl_rms
-     - 0.39 to 0.58 and 0.33 to 0.40 LSB
-     - the N side's bottom-plate tracks couple to TOPP and open a seam at code 511; the fix is
-       in the array's routing and is not drawn
    * - model_agreement
-     - 2 LSB on the extracted array
-     - the transistors' kickback threshold depends on the groups' levels in a way that the
-       one-group block run does not give
+     - 0 to 2 LSB
+     - the model leaves out the comparator's threshold shift with the groups' levels
+   * - core_kick_threshold
+     - -1.08 to 1.06 LSB
+     - the spread of the drivers' output resistance between VREF, VCM and VSS; three attempts
+       in the comparator and the driver did not hold 0.1 LSB at every corner
    * - tgate_droop
-     - 0.657 LSB at ff_hot
+     - 0.657 LSB
      - subthreshold leakage of the thin-oxide switch; a bootstrapped switch met it
-   * - top_plate_parasitic
-     - 37.1 to 38.0 fF
-     - the placement of the outer side's strips

@@ -22,26 +22,28 @@ The analog core is hand-written SPICE on sg13_lv transistors and cap_cmim capaci
 
 | row | limit | figure | source | run |
 |---|---|---|---|---|
-| dc_error: eight DC inputs after gain and offset removal, both ranges, five corners | at most 2 LSB | 0.405 to 1.039 LSB at every corner that converted; the two corners that stopped on a time step now convert, but the whole run is not repeated yet, so the row is pending (see the datasheet) | extracted array | S2 |
-| convert_mismatch: the same with the kit's mismatch, two fixed seeds | at most 2 LSB | 0.725 and 0.846 LSB | extracted array | S2 |
-| sndr: -1 dBFS, fast range, ss_hot | at least 55 dB (58 stretch) | 59.6 dB | model | S2 |
-| dnl_rms, inl_rms: 1% unit sigma | at most 0.3 LSB | 0.39 to 0.58 and 0.33 to 0.40 LSB, not met | model | S2 |
-| reference_energy: all 16 cycles, mean over all codes | at most 16 C·VREF² | 83.3 to 96.9 C·VREF², not met (39.5 on ideal capacitors) | model | S2 |
-| energy_agreement: model against the transistors, eight inputs | within 20 % | 3.6 to 9.9 % (schematic), 7.1 to 12.4 % (extracted) | model and transistors | S2 |
-| model_agreement: codes of the eight inputs | within 1 LSB | 2 LSB, not met (0 to 1 on the schematic array) | model and transistors | S2 |
-| comparator_noise, an estimate from .noise | at most 0.3 LSB rms | 0.129 LSB rms | schematic | S2 |
-| comparator_offset, 30 samples, mean ± 3σ | within 12 LSB | -6.27 to 7.20 LSB | schematic | S2 |
-| core_kick_threshold: threshold shift in the core, drivers held at the three most unbalanced states, both ranges | within ±0.1 LSB | 0.58 to 1.05 LSB in the fast range, -0.14 to 0.08 LSB in the low-power range, not met | extracted array | T |
-| comparator_done_pulses: DONE pulses an evaluation at ±0.05 and ±0.0005 LSB, both ranges | at most 1 | 1 at every corner, every 0.05 LSB decision right | schematic | T |
-| power_fast, power_low: transistors and routed logic | 100 µW, 20 µW | 62.8 µW at 1 MS/s (58.2 µW logic), 6.46 µW at 100 kS/s (5.95 µW logic) | extracted array and routed logic | P |
-| flow: setup and hold slack, slow and fast, 5% derate; violations | at least 0 ns; 0 | setup 3.633 ns (slow), 4.579 ns (fast); hold 0.315 ns (slow), 0.127 ns (fast); 0 violations | routed logic | F |
-| logic bench and reset test | 0 failures, 0 unknown outputs | 0 and 0 | RTL in Icarus | S2 |
-| tgate_droop | at most 0.25 LSB | 0.657 LSB, not met | schematic | S2 |
-| top_plate_parasitic, top_plate_balance | at most 30 fF a side; sides within 0.5 fF | 29.17 to 29.70 fF; -0.168 to -0.004 fF, with no balance capacitor | extracted array | C |
-| DRC, LVS, group_ratio, half_ratio, top_plate_coupling of the drawn array | 0 errors, match, 0.1 and 0.06 units, 0.1 fF | 0 errors, match, 0.012 to 0.014 and 0.0014 to 0.0017 units, 0.0048 fF | layout | A |
+| dc_error: eight DC inputs after gain and offset removal, both ranges, five corners | at most 2 LSB | 0.389 to 0.599 LSB | extracted array | CI |
+| convert_gain, convert_offset, convert_dout | 2 %, 12 LSB, 0 | 0.105 to 0.440 %; -0.148 to 0.121 LSB; 0 | extracted array | CI |
+| convert_mismatch: the same with the kit's mismatch, two fixed seeds | at most 2 LSB | 0.645 and 0.492 LSB | extracted array | CI |
+| sndr: -1 dBFS, fast range, ss_hot | at least 55 dB (58 stretch) | 60.1 dB at ss_hot | model | CI |
+| dnl_rms, inl_rms: 1% unit sigma | at most 0.3 LSB | 0.175 to 0.178 and 0.192 to 0.201 LSB | model | CI |
+| reference_energy: all 16 cycles, mean over all codes | at most 16 C·VREF² | 62.9 to 72.8 C·VREF², not met (39.5 on ideal capacitors) | model | CI |
+| energy_agreement: model against the schematic transistors, eight inputs, fast range | within 20 % | 3.8 to 9.9 % | model and transistors | CI |
+| energy_agreement_extracted (stretch): the same on the extracted array, both ranges | within 20 % | 8.3 to 15.8 % | model and transistors | CI |
+| model_agreement: codes of the eight inputs, extracted array, both ranges | within 1 LSB | 0 to 2 LSB | model and transistors | CI |
+| comparator_noise, an estimate from .noise | at most 0.3 LSB rms | 0.129 LSB rms at ss_hot | schematic | CI |
+| comparator_offset, 30 samples, mean ± 3σ | within 12 LSB | -6.27 to 7.19 LSB | schematic | CI |
+| core_kick_threshold: threshold shift in the core, drivers held at the three most unbalanced states, both ranges | within ±0.1 LSB | -1.08 to 1.06 LSB, not met | extracted array | CI |
+| comparator_done_pulses: DONE pulses an evaluation at ±0.05 and ±0.0005 LSB, both ranges | at most 1 | 1 at every corner, 0 wrong decisions | schematic | CI |
+| power_fast, power_low: transistors and routed logic | 100 µW, 20 µW | 62.6 µW at 1 MS/s (58.2 µW logic), 6.44 µW at 100 kS/s (5.95 µW logic) | extracted array and routed logic | CI |
+| flow: setup and hold slack, slow and fast, 5% derate; violations | at least 0 ns; 0 | setup 3.633 ns, hold 0.127 ns, 0 violations | routed logic | CI |
+| logic bench and reset test | 0 failures, 0 unknown outputs | 0 and 0 | RTL in Icarus | CI |
+| tgate_droop | at most 0.25 LSB | 0.657 LSB, not met | schematic | CI |
+| top_plate_parasitic, top_plate_balance | at most 30 fF a side; sides within 0.5 fF | 29.17 to 29.70 fF; -0.168 to -0.004 fF, with no balance capacitor | extracted array | CI |
+| DRC, LVS, group_ratio, half_ratio, top_plate_coupling of the drawn array | 0 errors, match, 0.1 and 0.06 units, 0.1 fF | 0 errors, match, 0.0117 to 0.0145 and 0.0014 to 0.0017 units, 0.0045 to 0.0048 fF | layout | CI |
 | LU.b and wide-metal spacing, own script | 0 violations | 0 on the array and on the routed logic | layout | CI |
 
-Runs: S2 is `signoff run signoff/falsar.toml -j 6 --out build/signoff_s2` of 2026-12-25 on the tree before sar_ctrl's clock gates (the gated sequencer is proven equal on every output, and its convert run at tt gives the same codes). A is `signoff run signoff/cdac_array.toml -j 2 --out build/runs/arr_final2` and C is `signoff sim signoff/falsar.toml cdac_cp --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2 --out build/runs/cp_final2`, both on the mirrored array; the S2 figures that depend on the array (dc_error, the model's rows) come from the first drawn array. F is `signoff sim signoff/falsar.toml flow --out build/runs/flow_final` and P `signoff sim signoff/falsar.toml power --at fast=1,0 --out build/runs/power_final`, both on the gated sequencer. T is `signoff sim signoff/falsar.toml comparator_threshold` (and `comparator_done`) at each corner and range, `--out build/runs/thr_CORNER_fF` (`done_CORNER_fF`). CI repeats every row in `build/signoff/falsar` and `build/signoff/cdac_array`, and prints the own rule script's counts.
+CI is `.ci/run` on a clean clone of f835bb2 beside a copy of the locked limits, with an empty HOME, started 2026-12-25 23:42 (its reports are `build/signoff/falsar` and `build/signoff/cdac_array` of that clone). Ranges run over the five corners, and over both ranges where the row holds both. The model's wiring share of the reference energy is 13.3 C·VREF² and the drawn array's systematic DNL and INL without mismatch are 0.045 to 0.054 and 0.113 to 0.142 LSB (model bench's energy_bottom_parasitic_cvref2, dnl_systematic_lsb, inl_systematic_lsb in the same run).
 
 Rows that are not met, and parts that are not built, are listed with their reasons in `signoff/pending`. The reference energy is far above the 16 C·VREF² limit: the scheme itself needs 39.5 on ideal capacitors once the return to track is counted, and the drawn array's bottom-plate wiring, the drivers and the comparator's kickback add the rest (`doc/design_notes.rst`).
 
@@ -58,7 +60,7 @@ Rows that are not met, and parts that are not built, are listed with their reaso
 | `rtl/sar_ctrl.sv` | the SAR sequence, driver states, DOUT and DRDY |
 | `benches/falsar_harness.spice` | sources, clock, sar_ctrl through d_cosim and kit buffers around the core (made by `tools/gen_harness.py`) |
 | `model/falsar.py` | the Python model: switching table, comparisons, charge by step, spectrum and mismatch |
-| `model/bench.py` | the model bench: block runs at the corner, the model, and the transient of both arrays for agreement |
+| `model/bench.py` | the command benches convert (block runs, the extracted array's transient and the model's agreement with it), agreement (the same on the schematic array) and model (block runs and the model alone) |
 | `tb/` | the logic bench and reset test of sar_ctrl in Icarus, and their runner |
 | `flow/` | sar_ctrl through the kit's stock OpenROAD flow, its timing and violation check and its power report |
 | `formal/` | the proof that the clock-gated sar_ctrl equals its ungated form |
@@ -78,7 +80,7 @@ On a fresh machine two commands do all the set-up:
 
 | command | what it does |
 |---|---|
-| `make convert` | builds the logic and generated netlists, then converts the eight DC inputs through the whole converter at tt in the fast range and prints each code and error_lsb |
+| `make convert` | builds the logic and generated netlists, then runs the block benches, converts the eight DC inputs through the whole converter at tt in the fast range, and prints each code, error_lsb and the model's agreement |
 | `make test` | runs the tests of the project's own measurement scripts |
 
 `signoff run signoff/falsar.toml` runs every row at every corner, and `signoff run signoff/cdac_array.toml` runs DRC, LVS and the rows of the drawn array, as CI does (`.ci/run`). Longer runs are make targets whose results are recorded in `doc/design_notes.rst`:
