@@ -233,19 +233,18 @@ class Corner:
     def simulate(self, bench, folder, figures, first=(), post=None):
         return simulate(bench, self.root / folder, self.header, self.netlist, self.fast, figures, first, post)
 
-    def params(self, first=(), folder=""):
+    def params(self, first=()):
         """Block runs of one array at this corner and range, as model parameters."""
-        runs = {bench: self.simulate(bench, Path(folder, bench), figures) for bench, figures in BLOCKS.items()}
-        runs.update({bench: self.simulate(bench, Path(folder, bench), figures, first)
-                     for bench, figures in ARRAY_BLOCKS.items()})
+        runs = {bench: self.simulate(bench, bench, figures) for bench, figures in BLOCKS.items()}
+        runs.update({bench: self.simulate(bench, bench, figures, first) for bench, figures in ARRAY_BLOCKS.items()})
         params = block_params(runs, self.temperature, self.vref, self.vcm)
-        (self.root / folder / "params.json").write_text(params_json(params))
+        (self.root / "params.json").write_text(params_json(params))
         return params, runs
 
-    def transient(self, first=(), folder=""):
+    def transient(self, first=()):
         """The nine-conversion deck and its post script; every figure that the post script printed."""
-        convert = self.simulate("convert", Path(folder, "convert"), CONVERT_FIGURES, first, post="benches/convert_post.py")
-        return convert, (self.root / folder / "convert" / "post.log").read_text()
+        convert = self.simulate("convert", "convert", CONVERT_FIGURES, first, post="benches/convert_post.py")
+        return convert, (self.root / "convert" / "post.log").read_text()
 
 
 NOTES = [
