@@ -155,10 +155,10 @@ over both ranges where the row holds both.
      - ±2 LSB
      - 0.645 and 0.492 LSB
      - extracted array
-   * - SNDR, -1 dBFS, fast range
+   * - SNDR, -1 dBFS, fast range, slow input
      - at least 55 dB (58 dB stretch)
      - 60.1 dB at ss_hot
-     - model
+     - model (ideal sampling)
    * - largest rms DNL, 1% unit sigma, 200 arrays
      - 0.3 LSB
      - 0.175 to 0.178
@@ -241,6 +241,10 @@ started 2026-12-25 23:42, whose sign-off reports are ``build/signoff/falsar`` an
 ``build/signoff/cdac_array`` of that clone. The rows marked (plan) are the plan's budgets and
 are printed, not judged.
 
+The model samples the input ideally, so its SNDR holds for slow inputs. The transmission gates'
+on-resistance moves with the input at low supply, and the distortion that this adds to a fast
+input is not in the model. Near Nyquist the SNDR fails 55 dB at tt and at the slow corners.
+
 The converter's transient once stopped at ff_hot in the fast range and at ff_cold in the
 low-power range with "timestep too small". Both stops were a Newton iteration running off to NaN
 across the flip of the comparator's output latch. With the decision nets loaded by their wiring
@@ -251,8 +255,8 @@ every corner in both ranges.
 Figures of merit
 ----------------
 
-With the model's SNDR of 60.0 dB at tt (9.68 effective bits) and the total power above,
-the Walden figure P/(2^ENOB·fs) is 76 fJ a conversion step at 1 MS/s and 79 fJ at
+With the model's SNDR of 60.0 dB at tt for a slow input (9.68 effective bits) and the total
+power above, the Walden figure P/(2^ENOB·fs) is 76 fJ a conversion step at 1 MS/s and 79 fJ at
 100 kS/s. The SNDR of the low-power range was not modelled apart, so both use the fast range's.
 
 Curves
@@ -277,7 +281,8 @@ parameters of run CI's convert bench at tt in the fast range.
 
 .. figure:: spectrum.png
 
-   Spectrum of a coherent -1 dBFS sine, 4096 samples, with kT/C and the comparator noise on.
+   Spectrum of the model's coherent -1 dBFS sine, 1021 cycles in 4096 samples, with ideal
+   sampling and with kT/C and the comparator noise on.
 
 Comparator noise
 ----------------

@@ -406,6 +406,7 @@ def linearity(params, arrays=MISMATCH_ARRAYS, seed=MISMATCH_SEED, sides=2, order
 def sndr(params, caps=None, samples=SINE_SAMPLES, cycles=SINE_CYCLES, seed=NOISE_SEED):
     """SNDR (dB) of a coherent -1 dBFS sine, full scale ±α·VREF, every noise source on.
 
+    The input is sampled ideally: the sampling switch's distortion of a fast input is not in it.
     The comparator noise in it is an estimate from .noise.
     """
     if math.gcd(samples, cycles) != 1:

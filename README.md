@@ -25,7 +25,7 @@ The analog core is hand-written SPICE on sg13_lv transistors and cap_cmim capaci
 | dc_error: eight DC inputs after gain and offset removal, both ranges, five corners | at most 2 LSB | 0.389 to 0.599 LSB | extracted array | CI |
 | convert_gain, convert_offset, convert_dout | 2 %, 12 LSB, 0 | 0.105 to 0.440 %; -0.148 to 0.121 LSB; 0 | extracted array | CI |
 | convert_mismatch: the same with the kit's mismatch, two fixed seeds | at most 2 LSB | 0.645 and 0.492 LSB | extracted array | CI |
-| sndr: -1 dBFS, fast range, ss_hot | at least 55 dB (58 stretch) | 60.1 dB at ss_hot | model | CI |
+| sndr: -1 dBFS slow input, fast range, ss_hot | at least 55 dB (58 stretch) | 60.1 dB at ss_hot | model (ideal sampling) | CI |
 | dnl_rms, inl_rms: 1% unit sigma | at most 0.3 LSB | 0.175 to 0.178 and 0.192 to 0.201 LSB | model | CI |
 | reference_energy: all 16 cycles, mean over all codes | at most 16 C·VREF² | 62.9 to 72.8 C·VREF², not met (39.5 on ideal capacitors) | model | CI |
 | energy_agreement: model against the schematic transistors, eight inputs, fast range | within 20 % | 3.8 to 9.9 % | model and transistors | CI |
