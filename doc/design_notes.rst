@@ -364,7 +364,9 @@ against 5.2 ideal, because the lower side's L half now stays at VREF through the
 branch and every comparator reset draws from VREF through it. At ±0.90 the bit cycles still draw
 about 29.5 against 9.9 ideal, which is the comparator's kickback (see below). The ideal scheme
 needs 39.5 C·VREF², and the higher side's L half alone costs at least 16.4, so the 16 C·VREF²
-limit stays out of reach by analysis. reference_energy stays pending until the model exists.
+limit stays out of reach by analysis. Each attempt has a record of its own,
+``doc/attempts/reference_energy_1.rst`` to ``reference_energy_3.rst``, which the locked row
+names as out_of_reach.
 
 Leaner driver3
 --------------
