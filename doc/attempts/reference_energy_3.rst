@@ -5,14 +5,14 @@ What changed
     sar_ctrl moves only the groups away from their track level. At the edge that starts cycle 15
     every M-half group goes to VSS and every L-half group not at VREF goes to VCM; at the falling
     edge inside cycle 15 the L-half groups go to VREF. The differing-bits branch returns the
-    higher side's L half from VSS to VCM in its cycle 3, and the comparator's tail is cut after
-    the decision in the fast range. On the 32-device driver3.
+    higher side's L half from VSS to VCM in its cycle 3. On the 32-device driver3.
 
 Runs
     The convert bench at tt on the schematic array, ``build/runs/fin_tt_f1`` (fast range) and
-    ``build/runs/fin_tt_f0`` (low-power range). The model bench over all codes on the mirrored
-    drawn array, fast range, every corner, runs ``build/runs/model_arr`` and
-    ``build/runs/model_step3``.
+    ``build/runs/fin_tt_f0`` (low-power range). Later, on the design as it stands (this
+    sequence, the comparator's tail cut after the decision in the fast range, and the mirrored
+    drawn array), the model bench over all codes, fast range, every corner, runs
+    ``build/runs/model_arr`` and ``build/runs/model_step3``.
 
 Figures
     Convert bench, eight DC inputs, fast range, C·VREF²: 79.4, 63.4, 53.8, 53.5, 52.4, 49.7,
